@@ -1,0 +1,144 @@
+"""Runs one co-simulated conversion deck and turns its printout into codes and figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import host  # noqa: E402
+
+FAIL_LSB = 1024.0
+FAIL_C = 999.0
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+BITS = [f"code{i}" for i in range(10)]
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class ConversionError(RuntimeError):
+    pass
+
+
+def read_figures(text):
+    """Every 'name = number' line. A line of that form whose value is no number is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ConversionError(f"unparsed figure line: {line.strip()!r}") from None
+    return figures
+
+
+def decode(figures, vdd, suffix=""):
+    """Code and range bit from the pin voltages, or None when a pin was not read."""
+    names = [name + suffix for name in BITS] + ["range" + suffix]
+    if any(name not in figures for name in names):
+        return None
+    code = sum(1 << i for i in range(10) if figures[BITS[i] + suffix] > vdd / 2)
+    return code, int(figures["range" + suffix] > vdd / 2)
+
+
+def conversion_result(figures, vdd):
+    """The first result of a run: code, range, X/(1-X) from the sampled voltages, and the wake time."""
+    if "t_valid_us" not in figures:
+        return None
+    decoded = decode(figures, vdd)
+    if decoded is None:
+        raise ConversionError("valid rose but the code pins were not read")
+    code, range_bit = decoded
+    early = [figures.get(name) for name in ("code9_early", "code0_early", "range_early")]
+    if None in early:
+        raise ConversionError("the pins 3 us after valid were not read")
+    late = [figures["code9"], figures["code0"], figures["range"]]
+    changed = sum((a > vdd / 2) != (b > vdd / 2) for a, b in zip(early, late))
+    v_a, v_b = figures.get("v_a"), figures.get("v_b")
+    if v_a is None or v_b is None or v_a <= 0:
+        raise ConversionError("sampled voltages missing")
+    x = (v_a - v_b) / v_a
+    return {
+        "code": code,
+        "range": range_bit,
+        "full": host.full_code(code, range_bit),
+        "ratio": x / (1.0 - x),
+        "v_a": v_a,
+        "v_b": v_b,
+        "droop": v_b - figures["v_b_last"] if "v_b_last" in figures else None,
+        "t_valid_us": figures["t_valid_us"],
+        "changed": changed,
+    }
+
+
+def linearity_lsb(ratios, fulls, codes):
+    """Worst distance in LSB of the combined code from its straight line against X/(1-X)."""
+    if any(c is None for c in codes) or len(codes) < 3:
+        return FAIL_LSB, None
+    if any(c <= 0 or c >= host.FULL_SCALE for c in codes):
+        return FAIL_LSB, None
+    if any(b <= a for a, b in zip(fulls, fulls[1:])):
+        return FAIL_LSB, None
+    n = len(ratios)
+    mean_x = sum(ratios) / n
+    mean_y = sum(fulls) / n
+    sxx = sum((x - mean_x) ** 2 for x in ratios)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(ratios, fulls)) / sxx
+    intercept = mean_y - slope * mean_x
+    worst = max(abs(y - (slope * x + intercept)) for x, y in zip(ratios, fulls))
+    return worst, slope
+
+
+def trimmed_errors(temps_c, fulls):
+    gain, offset = host.two_point_trim(fulls, temps_c)
+    return [host.temperature(f, gain, offset) - t for t, f in zip(temps_c, fulls)], (gain, offset)
+
+
+def lsb_at(full, gain, offset):
+    """Temperature step of one code at a given code."""
+    return abs(host.temperature(full + 1, gain, offset) - host.temperature(full, gain, offset))
+
+
+def write_deck(path, temp_c, vdd=None):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = (ROOT / "benches" / "conversion.sp").read_text().replace("$ROOT", str(ROOT))
+    title, rest = body.split("\n", 1)
+    lines = [f"{title} at {temp_c:g} C", f".include {header}", f".include {netlist}", f".temp {temp_c:g}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    Path(path).write_text("\n".join(lines) + "\n" + rest)
+
+
+def run(name, temp_c, vdd=None, timeout_s=1800):
+    """One conversion in its own folder under $SIGNOFF_DIR; returns the parsed result or None."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "run.sp"
+    write_deck(deck, temp_c, vdd)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*Error\b|simulation interrupted|doAnalyses", text, re.M | re.I):
+        raise ConversionError(f"ngspice failed in {folder}")
+    supply = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    return conversion_result(read_figures(text), supply)
+
+
+def emit(name, value):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        raise ConversionError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,36 @@
+supply energy of one conversion from power-down release, gate view of the logic
+.include $ROOT/cells/ammdiodethermal.spice
+.include $ROOT/build/gates/ammdiodethermal_logic.spice
+.param tpd=3u
+.include $ROOT/benches/drive.inc
+
+.control
+set num_threads=1
+save v(vsup) v(pd) v(valid) i(vsup)
+tran 20n 64u 0 50n
+
+let pd_norm = v(pd)/v(vsup)
+let valid_norm = v(valid)/v(vsup)
+let power = -v(vsup)*i(vsup)
+
+* RELEASE TO VALID
+let t_release = -1
+let t_valid = -1
+meas tran t_release when pd_norm=0.5 fall=1
+meas tran t_valid when valid_norm=0.5 rise=1
+
+* SUPPLY ENERGY
+* The window includes the charging of the gated rails and their decoupling.
+let energy = -1
+if t_release > 0 and t_valid > t_release
+  meas tran energy integ power from=$&t_release to=$&t_valid
+end
+
+if energy < 0
+  let conversion_nj = 1000
+else
+  let conversion_nj = energy*1e9
+end
+echo "conversion_nj = $&conversion_nj"
+.endc
+.end

@@ -1,0 +1,36 @@
+"""Trimmed reading at 27 C across the supply range, against the reading at 1.8 V."""
+
+import sys
+
+from conversion import FAIL_C, ConversionError, emit, run
+from model import host
+
+NOMINAL_V = 1.8
+SUPPLIES_V = [1.62, 1.98]
+
+
+def main():
+    trim = [run(f"trim_{temp}", temp, NOMINAL_V) for temp in host.TRIM_POINTS_C]
+    nominal = run("t27_v1p8", 27, NOMINAL_V)
+    others = [run(f"t27_v{str(v).replace('.', 'p')}", 27, v) for v in SUPPLIES_V]
+    if None in trim or nominal is None or None in others:
+        emit("error_c", FAIL_C)
+        return 0
+    gain, offset = host.two_point_trim([r["full"] for r in trim], list(host.TRIM_POINTS_C))
+    reference = host.temperature(nominal["full"], gain, offset)
+    emit("t27_c", reference)
+    shifts = []
+    for supply, result in zip(SUPPLIES_V, others):
+        shift = host.temperature(result["full"], gain, offset) - reference
+        emit(f"shift_{str(supply).replace('.', 'p')}_c", shift)
+        shifts.append(abs(shift))
+    emit("error_c", max(shifts))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ConversionError as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

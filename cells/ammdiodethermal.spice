@@ -1,0 +1,25 @@
+.subckt ammdiodethermal VDD VSS clk pd code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range valid
+* The logic view (ammdiodethermal_logic) is included by the testbench: the
+* co-simulated RTL or the synthesised kit cells.
+
+* POWER
+xheader VDD VSS vdda_g vddd_g pd header
+cwire_vdda vdda_g VSS 200f $ wire estimate, analog rail across the macro
+cwire_vddd vddd_g VSS 100f $ wire estimate
+
+* LOGIC
+xlogic VDD vddd_g VSS clk pd q pre_a run_a pre_b run_b share dac_rst off_hi
++ sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 cmp_en cmp_latch
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range valid ammdiodethermal_logic
+
+* SENSING CORES
+xcore_a vdda_g VSS pre_a run_a cap_a sense_core
+xcore_b vdda_g VSS pre_b run_b cap_b sense_core
+
+* CHARGE SHARING
+xshare vdda_g VSS cap_a dac_top share tgate
+xdac vdda_g VSS dac_top sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 off_hi dac_rst cdac
+
+* COMPARATOR
+xcmp vdda_g VSS cap_a cap_b cmp_en cmp_latch q comparator
+.ends ammdiodethermal

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading the requirements and the plan and working
+concrete cases through them. No circuit was simulated in the review. The table keeps each finding,
+its fix in the design, and the run or test that now covers it. Runs name the bench of
+``signoff/ammdiodethermal.toml`` and its corner; a row whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A precharge PMOS at V_GS = 0 on the held node cap_b leaks 0.4 to 7 nA at ff, 125 C, so V_B droops
+       by millivolts over the hold and the conversion fails at ff_hot.
+     - serious
+     - Precharge through a T-switch whose midpoint is pulled to vss while off. The device on cap is a
+       thick-oxide PMOS, because a thin device's p+ junction alone leaked 39 pA at ff, 125 C.
+     - ``hold`` at ff_hot, ``sweep`` at ff_hot
+   * - 2
+     - A 300 Ohm series decay switch delays the decay by R C ln(I_start/I), about 1.2 mV on V_A at
+       ss_cold, which moves with supply and temperature and survives the trim.
+     - serious
+     - The decay starts and stops on the pnp's base (n-well). No switch carries the emitter current.
+       The base driver is 10 um wide, about 150 Ohm, under 20 Ohm seen from the emitter.
+     - ``supply`` at tt, ``sweep`` at ss_cold
+   * - 3
+     - A 1.1 um MIM unit against a large plate shifts by about 15% between cap corners, which leaves
+       1.3 to 2.6 C at -40 C after the trim.
+     - serious
+     - C_S of both cores, C_off, its step and every DAC group are groups of the same 1.1 um unit.
+     - ``sweep`` at ss_cold and ff_hot (prints the fitted slope)
+   * - 4
+     - The DAC window left out the capacitance on dac_top and the comparator offset, so -40 C fell
+       below code 0.
+     - serious
+     - C_off is net of the dac_top parasitics in the schematic. Two C_off values, chosen by one
+       comparison, with margin at both ends.
+     - ``sweep`` with its mismatch samples (prints every code)
+   * - 5
+     - An LSB of 1.6e-4 C_A gives 0.41 C at -40 C against 0.3 C.
+     - serious
+     - The LSB is two units in series against 4096 units of C_S plus the comparator gate,
+       about 1.09e-4 C_A. The range is covered by the two-valued C_off.
+     - ``sweep`` prints ``lsb_m40_c``
+   * - 6
+     - With inp on dac_top the share switch's noise lands on the small side, 0.21 C rms at ss_cold.
+     - serious
+     - inp is on cap_a and inn on cap_b, so the input pair loads both cores alike.
+     - ``noise`` at every corner
+   * - 7
+     - Three clock cycles a bit put the latch on the edge where the share switch opens, with about
+       140 uV of gate kick.
+     - serious
+     - Eight half-cycles a bit. The latch fires alone on its edge.
+     - RTL self-check (``make logic-test``) checks the edge table; ``wake`` at every corner
+   * - 8
+     - Power-down with the clock running costs about 60 nA in clocked cells at tt and 1.4 uA in a
+       thin-oxide header at ff_hot.
+     - serious
+     - The clock is gated by pd ahead of every clocked cell. Low-leakage headers.
+     - ``pdown`` at ff_hot and tt
+   * - 9
+     - After pd rises the gated rails decay through leakage, and a held 1 at an always-on input draws
+       about 10 uA for milliseconds.
+     - serious
+     - Rail clamps to VSS while pd is high, and isolation cells on every gated output.
+     - ``pdown``, started from a finished conversion
+   * - 10
+     - 126 co-simulated conversions may take half of CI's time.
+     - minor
+     - The CPU time of one conversion is measured and kept in the README.
+     - README, CI wall time
+   * - 11
+     - A linearisation constant near 12 leaves 0.39 C of curvature.
+     - minor
+     - a = 11.7, to be refitted on the typical corner by the model.
+     - ``model`` (not built yet, listed in ``signoff/pending``)
+   * - 12
+     - The energy budget left out charging the gated rails at each wake.
+     - minor
+     - Energy is measured from pd release to the first valid code.
+     - ``energy`` at tt
+   * - 13
+     - About 9,000 MIM units in the drawn pair may make extraction slow.
+     - minor
+     - Extraction time is to be measured when the pair is first drawn.
+     - layout (not built yet, listed in ``signoff/pending``)
+   * - 14
+     - With the DAC reset released at h2, the open share switch holds the whole rail against a
+       floating dac_top, 8 to 15 codes at 125 C.
+     - serious
+     - The DAC reset is released at h4, once cap_a has left VDD. Unselected plates reset with dac_top.
+     - RTL self-check; ``sweep`` at ff_hot
+   * - 15
+     - The midpoint of the series LSB touches only capacitors, so the operating point is singular.
+     - minor
+     - An NMOS from the midpoint to vss closes with the DAC reset.
+     - every bench with cdac
+   * - 16
+     - The window table used the old LSB and left out the comparator gate on cap_a.
+     - minor
+     - Window redone in the new LSB. The gate counts in the ratio-drift budget.
+     - ``sweep`` at ss_cold and ff_hot
+   * - 17
+     - The range comparison's trial code was not stated. At code 0 a point judged high just below
+       the threshold clips.
+     - minor
+     - The range comparison is made at code 207 of the high window.
+     - ``sweep`` prints every code
+   * - 18
+     - Twelve lpflow_inputiso0p_1 cells leak 0.4 to 0.65 uA at 125 C.
+     - minor
+     - lpflow_isobufsrc_1 on every output.
+     - ``pdown`` at ff_hot
+   * - 19
+     - One range output drove both the DAC and the host pin. When the next conversion starts, the
+       sample phase raises it for about 10 us while code still holds the old result and valid is
+       high. A host reading 3 us after valid at 27 C adds 0.08 to X/(1-X) and reads about 117 C.
+     - serious
+     - The DAC gets its own C_off control (off_hi). The range bit is a result register loaded with
+       code at the result edge, and both hold through the next conversion.
+     - RTL self-check; ``sweep`` prints ``result_changes`` (code and range 3 us after valid against
+       8 us later, every temperature)

@@ -1,0 +1,43 @@
+// Always-on clock gate, reset synchroniser and output isolation of the thermal sensor.
+module power_ctl (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       done,
+  input  logic       range_in,
+  input  logic [9:0] code_in,
+  output logic       gclk,
+  output logic       rst_n,
+  output logic [9:0] code,
+  output logic       range,
+  output logic       valid
+);
+
+  // CLOCK GATE
+  // A plain AND keeps every clocked cell still while pd is high. A latch-based
+  // gate would toggle its own latch with the free-running clock.
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__and2b_1 clock_gate (.A_N(pd), .B(clk), .X(gclk));
+
+  // RESET SYNCHRONISER
+  logic sync_first;
+
+  always_ff @(posedge gclk or posedge pd)
+    if (pd)
+      {rst_n, sync_first} <= 2'b00;
+    else
+      {rst_n, sync_first} <= {sync_first, 1'b1};
+
+  // OUTPUT ISOLATION
+  // The gated rail is clamped low in power-down, so every output is forced low too.
+  for (genvar i = 0; i < 10; i++) begin : code_iso
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__lpflow_isobufsrc_1 iso (.A(code_in[i]), .SLEEP(pd), .X(code[i]));
+  end
+
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__lpflow_isobufsrc_1 range_iso (.A(range_in), .SLEEP(pd), .X(range));
+
+  (* keep, dont_touch = "true" *)
+  sky130_fd_sc_hd__lpflow_isobufsrc_1 valid_iso (.A(done), .SLEEP(pd), .X(valid));
+
+endmodule
