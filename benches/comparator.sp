@@ -12,7 +12,7 @@ ren en_src en 1k
 rlatch latch_src latch 1k
 
 * HELD INPUTS
-* The hold capacitors float from 100 ns before en rises until the next bit, as cap_a and cap_b do.
+* The hold capacitors float from 100 ns before en rises until 0.5 us into the next bit, as cap_a and cap_b do.
 vdiff diff 0 pwl(0 {step1} 4.5u {step1} 4.6u {step2} 8.5u {step2} 8.6u {step3} 12.5u {step3} 12.6u {step4}
 + 16.5u {step4} 16.6u {step5} 20.5u {step5} 20.6u {step6} 24.5u {step6} 24.6u {step7})
 bsourcep source_p 0 v={cm}+v(diff)/2
@@ -39,15 +39,17 @@ cwire q 0 10f $ wire estimate to the SAR logic
 
 .control
 set num_threads=1
-save v(vdda) v(en) v(latch) v(q) v(inp) v(inn) v(xdut.cs1) v(xdut.o2p) v(xdut.o2n) i(vsupply)
+save v(vdda) v(latch) v(q) v(inp) v(inn) v(xdut.cs1) i(vsupply)
 let worst_resolve = 0
 let worst_delay = 0
 let worst_vds = 10
 let worst_current = 0
 let worst_kick = 0
 let worst_shift = 0
+let worst_idle = 0
 let runs = 0
 
+* 0 keeps the deck's own cm
 foreach common 0 0.35 0.8
   if $common > 0
     alterparam cm = $common
@@ -69,7 +71,6 @@ foreach common 0 0.35 0.8
   let bit = 0
   while bit < 7
     let t_share = 2.995u + bit*4u
-    let t_latch = 3.5u + bit*4u
     let t_read = 3.6u + bit*4u
     let t_before = 3.499u + bit*4u
     let t_after = 3.6u + bit*4u
@@ -144,7 +145,7 @@ foreach common 0 0.35 0.8
     let worst_resolve = resolve
   end
 
-* delay at 20 uV, bits 2 and 3
+* delay of the two 20 uV decisions
   let bit = 1
   while bit < 3
     if delay[bit] > worst_delay
@@ -153,14 +154,16 @@ foreach common 0 0.35 0.8
     let bit = bit + 1
   end
 
-* tail headroom and current while enabled
+* tail headroom, current while enabled and idle, enable step on inn
   let vds = 0
   let current = -1
+  let idle = -1
   let shift = 0
   let before_en = 9
   let before_latch = -9
   meas tran vds find tail_vds at=7.49u
   meas tran current avg i(vsupply) from=7u to=8u
+  meas tran idle avg i(vsupply) from=5u to=6.5u
   meas tran before_en find v(inn) at=6.99u
   meas tran before_latch find v(inn) at=7.49u
   let shift = abs(before_latch - before_en)
@@ -169,6 +172,9 @@ foreach common 0 0.35 0.8
   end
   if -current > worst_current
     let worst_current = -current
+  end
+  if -idle > worst_idle
+    let worst_idle = -idle
   end
   if shift > worst_shift
     let worst_shift = shift
@@ -186,6 +192,8 @@ let value = worst_vds*1e3
 echo "tail_vds_mv = $&value"
 let value = worst_current*1e6
 echo "i_en_ua = $&value"
+let value = worst_idle*1e9
+echo "i_off_na = $&value"
 let value = worst_kick*1e6
 echo "kick_uv = $&value"
 let value = worst_shift*1e3

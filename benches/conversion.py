@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -128,14 +129,19 @@ def run(name, temp_c, vdd=None, timeout_s=1800):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "run.sp"
     write_deck(deck, temp_c, vdd)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0 or re.search(r"^\s*Error\b|simulation interrupted|doAnalyses", text, re.M | re.I):
         raise ConversionError(f"ngspice failed in {folder}")
     supply = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    return conversion_result(read_figures(text), supply)
+    result = conversion_result(read_figures(text), supply)
+    if result is not None:
+        result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result
 
 
 def emit(name, value):

@@ -17,8 +17,8 @@ xa vdda_g 0 pre run_a cap_a sense_core
 xb vdda_g 0 pre run_b cap_b sense_core
 
 * COMPARATOR GATES
-xgate_a cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=480 mult=480
-xgate_b cap_b 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=480 mult=480
+xgate_a cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=128 mult=128 $ stand-in for the comparator gate, 0.4 pF
+xgate_b cap_b 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=128 mult=128
 
 .control
 set num_threads=1

@@ -33,8 +33,8 @@ xcomparator_pre vdda 0 cap_a_pre cap_b_pre low low q_pre comparator
 iprobe 0 cap_a_pre dc 0 ac 1 $ reads C_S for the kT/C cross-check
 
 * DECAY STATE
-* The held node is first forced to its decay voltage through 1 Ohm to read the diode current, which
-* then comes from a current source while 1 GOhm without noise keeps the operating point.
+* Each node is first forced to its voltage at t1 or t2 through 1 Ohm to read the diode current.
+* A current source then carries that current, and 1 GOhm without noise holds the operating point.
 vdecay_a decay_a_src 0 0.6
 rdecay_a decay_a_src cap_a_decay 1e9 noisy=0
 idecay_a 0 cap_a_decay dc 0
@@ -66,7 +66,7 @@ cresistor resistor_check 0 1p
 
 .control
 set num_threads=1
-save v(cap_a) v(cap_b) v(temperature) v(cap_a_pre) v(cap_a_decay) v(cap_b_decay) i(vdecay_a) i(vdecay_b) v(xcomparator_on.o2p) v(xcomparator_on.o2n)
+save v(cap_a) v(cap_b) v(temperature)
 let boltzmann = 1.380649e-23
 
 * CORNER TEMPERATURE
@@ -136,8 +136,11 @@ set ktc_a = "$&onoise_total"
 let onoise_total = -1
 noise v(cap_b_pre) vreference dec 10 1 100g
 set ktc_b = "$&onoise_total"
+* The shared node is integrated from 10 kHz, past its hold time. Below that the kit's pnp model gives
+* its femtoampere reverse current AF = 1.3 flicker noise, which a 1 Hz limit would turn into
+* hundreds of microvolts on a node that in fact drifts well under 1 uV over the 41 us hold.
 let onoise_total = -1
-noise v(cap_a_share) vreference dec 10 1 100g
+noise v(cap_a_share) vreference dec 10 10k 100g
 set ktc_share = "$&onoise_total"
 ac lin 1 100meg 100meg
 let capacitance = 1/(2*pi*100e6*abs(v(cap_a_pre)))
@@ -227,8 +230,12 @@ end
 
 let value = ktc*1e6
 echo "ktc_uv = $&value"
+let value = $ktc_a*1e6
+echo "ktc_core_uv = $&value"
 let value = $ktc_check*1e6
 echo "ktc_check_uv = $&value"
+let value = $ktc_share*1e6
+echo "ktc_share_uv = $&value"
 let value = comparator*1e6
 echo "comparator_uv = $&value"
 let value = decay*1e6

@@ -38,7 +38,7 @@ rsel9 sel9_s sel9 1k
 
 * CORE, SWITCH AND DAC
 xa vdda_g 0 pre run cap_a sense_core
-xgate cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=480 mult=480 $ stand-in for the comparator gate
+xgate cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=128 mult=128 $ stand-in for the comparator gate
 xshare vdda_g 0 cap_a top share tgate
 xdac vdda_g 0 top sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 off_hi rst cdac
 

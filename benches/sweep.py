@@ -24,6 +24,7 @@ def main():
     linearity, slope = linearity_lsb([r["ratio"] for r in done], [r["full"] for r in done],
                                      [r["code"] if r else None for r in results])
     emit("linearity_lsb", linearity)
+    emit("cpu_s", max(r["cpu_s"] for r in done) if done else FAIL_LSB)
     emit("result_changes", sum(r["changed"] for r in done) if len(done) == len(results) else FAIL_LSB)
     if slope is None:
         emit("error_c", FAIL_C)

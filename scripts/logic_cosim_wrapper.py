@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""Write the Verilog wrapper that d_cosim loads, from the SPICE view's own port lists.
-
-    logic_cosim_wrapper.py SPICE --top TOP --instance NAME --module NAME -o OUT.v
+"""Write the Verilog wrapper that d_cosim loads, from the SPICE view's own lists.
 
 vlnggen reorders a module's ports, so the wrapper has one input vector and one
-output vector. Their bit order is taken from the d_cosim instance in the SPICE
-view (first bit is the MSB), after the instance's lists have been checked
-against the signal ports of the .subckt line.
+output vector. Their bit order is that of the d_cosim instance in the SPICE view
+(the first node is the MSB), once its lists match the .subckt ports.
 """
 
 import argparse

@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
 """Write a Yosys JSON gate netlist as SPICE subcircuits of kit standard cells.
 
-    netlist_to_spice.py netlist NETLIST.json --top TOP --kit KIT.spice
-        [--rail MODULE=NET ...] [--ground NET] [--ports-from FILE] -o OUT.spice
-    netlist_to_spice.py cells --kit KIT.spice -o OUT.spice CELL [CELL ...]
-
-Every module below the top becomes a subcircuit with VPWR and VGND ahead of
-its own ports. The top connects each of its module instances to the rail
-named by --rail, so one netlist can hold several supply domains. Kit cells
-get VPWR/VPB from the rail of their module and VGND/VNB from its ground.
+Every module below the top becomes a subcircuit with VPWR and VGND ahead of its
+own ports, and the top powers each instance from the net that --rail names for
+it, so one netlist can hold several supply domains.
 """
 
 import argparse
@@ -150,6 +145,8 @@ class Module:
         if bit == "0":
             return ground
         if bit == "1":
+            if power is None:
+                raise NetlistError(f"module {self.name} ties a net high but has no rail of its own")
             return power
         if isinstance(bit, str):
             raise NetlistError(f"module {self.name}: undefined constant '{bit}' in the netlist")
@@ -171,6 +168,8 @@ def cell_lines(module, modules, kit, power, ground, rails, used_cells):
         if cell_type in modules and not is_blackbox(modules[cell_type]):
             child = Module(cell_type, modules[cell_type])
             rail = rails.get(cell_name, rails.get(cell_type, power))
+            if rail is None:
+                raise NetlistError(f"no --rail for instance {cell_name} of {cell_type}")
             nodes = [rail, ground]
             for port_name, port in modules[cell_type]["ports"].items():
                 bits = connections.get(port_name)
@@ -293,7 +292,7 @@ def convert(netlist, top, kit, rails, ground, port_order=None, kit_source="kit")
                     raise NetlistError(
                         f"ports of {top} differ from the reference: missing {missing}, extra {extra}")
                 ports = port_order
-            body = cell_lines(module, modules, kit, top_rail or ground, ground, rails, used_cells)
+            body = cell_lines(module, modules, kit, top_rail, ground, rails, used_cells)
         else:
             ports = ["VPWR", "VGND"] + [node for node, _, _ in module.ports]
             clash = {"VPWR", "VGND"} & {node for node, _, _ in module.ports}

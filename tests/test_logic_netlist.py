@@ -82,7 +82,7 @@ GOOD["modules"]["gated"] = {
 }
 
 
-def run(tmp_path, netlist, *extra, kit=KIT):
+def run(tmp_path, netlist, *extra, kit=KIT, rails=("gated=vg", "always=VDD")):
     kit_path = tmp_path / "kit.spice"
     kit_path.write_text(kit)
     json_path = tmp_path / "netlist.json"
@@ -90,8 +90,9 @@ def run(tmp_path, netlist, *extra, kit=KIT):
         json_path.write_text(netlist if isinstance(netlist, str) else json.dumps(netlist))
     out = tmp_path / "out.spice"
     command = [sys.executable, str(SCRIPT), "netlist", str(json_path), "--top", "top",
-               "--kit", str(kit_path), "--rail", "gated=vg", "--rail", "always=VDD",
-               "--ground", "VSS", "-o", str(out)] + list(extra)
+               "--kit", str(kit_path), "--ground", "VSS", "-o", str(out)] + list(extra)
+    for rail in rails:
+        command += ["--rail", rail]
     result = subprocess.run(command, capture_output=True, text=True)
     return result, (out.read_text() if out.exists() else "")
 
@@ -144,6 +145,12 @@ def test_port_set_differs_from_reference(tmp_path):
     result, _ = run(tmp_path, GOOD, "--ports-from", str(reference))
     assert result.returncode != 0
     assert "differ" in result.stderr
+
+
+def test_instance_without_rail_fails(tmp_path):
+    result, _ = run(tmp_path, GOOD, rails=("gated=vg",))
+    assert result.returncode != 0
+    assert "no --rail for instance keep" in result.stderr
 
 
 def test_ports_sharing_a_net_fail(tmp_path):
