@@ -4,10 +4,16 @@ supply energy of one conversion from power-down release, gate view of the logic
 .param tpd=3u
 .include $ROOT/benches/drive.inc
 
+* GATE VIEW NUMERICS
+* Gear, KLU and a 20 ns maximum step. With 50 ns steps and trap, flops of the gate view
+* changed state on an edge before gclk had moved, and ss_cold gave a valid code at 33 us.
+* Edge times and averaged currents need no more than a reltol of 1e-3.
+.option reltol=1e-3 method=gear klu
+
 .control
 set num_threads=1
 save v(vsup) v(pd) v(valid) i(vsup)
-tran 20n 64u 0 50n
+tran 20n 64u 0 20n
 
 let pd_norm = v(pd)/v(vsup)
 let valid_norm = v(valid)/v(vsup)
@@ -17,10 +23,11 @@ let power = -v(vsup)*i(vsup)
 let t_release = -1
 let t_valid = -1
 meas tran t_release when pd_norm=0.5 fall=1
-meas tran t_valid when valid_norm=0.5 rise=1
+meas tran t_valid when valid_norm=0.5 rise=last
 
 * SUPPLY ENERGY
-* The window includes the charging of the gated rails and their decoupling.
+* The window includes the charging of the gated rails and their decoupling. It ends at
+* the last rise of valid, so a glitch on valid can't shorten it.
 let energy = -1
 if t_release > 0 and t_valid > t_release
   meas tran energy integ power from=$&t_release to=$&t_valid

@@ -9,11 +9,10 @@ power-down header with a sensing core and a clocked logic load
 .param t_run=7.5u
 .param t_pre2=9u
 .param t_sleep=13u
-.param t_stop=20u
 
 * LOGIC LOAD
-* Eight toggling flops behind one clock buffer. Four of these switch about as much
-* charge per edge as the SAR controller does at its busiest.
+* Four slices clock 32 flops that all toggle on the rising edge. The SAR controller
+* clocks about 40 flops on each edge, most of which hold their state.
 .subckt toggle_slice rail vss clk
 xbuf clk vss vss rail rail gclk sky130_fd_sc_hd__clkbuf_4
 cwire gclk vss 30f $ wire estimate, clock branch

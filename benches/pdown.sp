@@ -28,13 +28,19 @@ cload0 code0 0 10f
 cload_range range 0 10f
 cload_valid valid 0 10f
 
+* GATE VIEW NUMERICS
+* Gear, KLU and a 20 ns maximum step. With 50 ns steps and trap, flops of the gate view
+* changed state on an edge before gclk had moved, and ss_cold gave a valid code at 33 us.
+* Edge times and averaged currents need no more than a reltol of 1e-3.
+.option reltol=1e-3 method=gear klu
+
 xdut VDD 0 clk pd code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range valid ammdiodethermal
 
 .control
 set num_threads=1
 save v(vsup) v(pd) v(valid) v(range) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0) v(xdut.vdda_g) v(xdut.vddd_g) i(vsup)
-tran 20n 81u 0 50n
+tran 20n 76u 0 20n
 
 let supply = -i(vsup)
 let pd_norm = v(pd)/v(vsup)
@@ -46,16 +52,17 @@ let rails = max(v(xdut.vdda_g), v(xdut.vddd_g))
 * CONVERSION BEFORE POWER-DOWN
 let t_valid = -1
 let t_sleep = -1
-meas tran t_valid when valid_norm=0.5 rise=1
+meas tran t_valid when valid_norm=0.5 rise=last
 meas tran t_sleep when pd_norm=0.5 rise=1
 
 * RAIL FALL
-* The window starts 10 us after pd rises, well past the clamps' discharge of the rails.
-meas tran peak max supply from=61u to=71u
-meas tran idd avg supply from=71u to=81u
-meas tran output_max max outputs from=71u to=81u
-meas tran rail_max max rails from=71u to=81u
-meas tran vdd_nom find v(vsup) at=80u
+* The window starts 5 us after pd rises, well past the clamps' discharge of the rails,
+* and spans ten whole clock cycles.
+meas tran peak max supply from=61u to=66u
+meas tran idd avg supply from=66u to=76u
+meas tran output_max max outputs from=66u to=76u
+meas tran rail_max max rails from=66u to=76u
+meas tran vdd_nom find v(vsup) at=75u
 
 let idd_peak_ua = peak*1e6
 let outputs_mv = output_max*1e3

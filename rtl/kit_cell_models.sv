@@ -1,7 +1,7 @@
 // Behavioural stand-ins for the kit cells that power_ctl instances, for simulation only.
 
-// sky130_fd_sc_hd__and2b_1: X = !A_N & B
-module sky130_fd_sc_hd__and2b_1 (
+// sky130_fd_sc_hd__and2b_4: X = !A_N & B
+module sky130_fd_sc_hd__and2b_4 (
   input  logic A_N,
   input  logic B,
   output logic X

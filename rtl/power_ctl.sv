@@ -14,9 +14,11 @@ module power_ctl (
 
   // CLOCK GATE
   // A plain AND keeps every clocked cell still while pd is high. A latch-based
-  // gate would toggle its own latch with the free-running clock.
+  // gate would toggle its own latch with the free-running clock. The x4 drive
+  // keeps the edge on about 80 flop clocks within the kit's 1.5 ns transition
+  // limit until a clock tree is built; x1 gave 1.6 ns at tt.
   (* keep, dont_touch = "true" *)
-  sky130_fd_sc_hd__and2b_1 clock_gate (.A_N(pd), .B(clk), .X(gclk));
+  sky130_fd_sc_hd__and2b_4 clock_gate (.A_N(pd), .B(clk), .X(gclk));
 
   // RESET SYNCHRONISER
   logic sync_first;

@@ -147,10 +147,9 @@ module logic_tb;
     edge_time   = $realtime;
     result_edge = (n == 100);
     #(SAMPLE_NS);
+    if ($isunknown({controls, code, range, valid}))
+      unknown_errors++;
     if (!pd) begin
-      if ($isunknown({controls, code, range, valid}))
-        unknown_errors++;
-
       if (pre_b && !previous_controls[16]) begin
         if (n >= 0)
           check(n == 100, $sformatf("conversion %0d lasted %0d edges instead of 101", conversion, n + 1));
@@ -236,6 +235,7 @@ module logic_tb;
     pd_fall = $realtime;
     @(posedge valid);
     first_valid = $realtime;
+    $display("first valid code %0.2f us after pd fell", (first_valid - pd_fall) / 1000.0);
     check(first_valid - pd_fall >= WAKE_MIN_NS && first_valid - pd_fall <= WAKE_MAX_NS,
           $sformatf("first valid code %0.2f us after pd fell", (first_valid - pd_fall) / 1000.0));
   endtask
@@ -266,7 +266,9 @@ module logic_tb;
 
     check(checked_results == 10, $sformatf("%0d results checked instead of 10", checked_results));
     check(hold_errors == 0, $sformatf("code or range moved off a result edge %0d times", hold_errors));
-    check(unknown_errors == 0, $sformatf("%0d edges with an unknown output", unknown_errors));
+    check(unknown_errors == 0, $sformatf("%0d edges with an unknown output after reset", unknown_errors));
+    $display("reset_unknown = %0d", unknown_errors);
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
@@ -274,6 +276,8 @@ module logic_tb;
   initial begin
     #1000000;
     $display("FAIL: time-out");
+    $display("reset_unknown = %0d", unknown_errors);
+    $display("failures = %0d", failed + 1);
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;
   end
