@@ -12,7 +12,7 @@ supply energy of one conversion from power-down release, gate view of the logic
 
 .control
 set num_threads=1
-save v(vsup) v(pd) v(valid) i(vsup)
+save v(vsup) v(pd) v(valid) v(xdut.cmp_latch) i(vsup)
 tran 20n 64u 0 20n
 
 let pd_norm = v(pd)/v(vsup)
@@ -25,11 +25,17 @@ let t_valid = -1
 meas tran t_release when pd_norm=0.5 fall=1
 meas tran t_valid when valid_norm=0.5 rise=last
 
+* SEQUENCE CHECK
+* A sequence that skips edges ends early and would pass on too little energy.
+let points = length(valid_norm)
+let latch_high = (v(xdut.cmp_latch)/v(vsup) gt 0.5)*(time lt t_valid)
+let comparisons = mean((latch_high[1,points-1] - latch_high[0,points-2]) gt 0)*(points-1)
+
 * SUPPLY ENERGY
 * The window includes the charging of the gated rails and their decoupling. It ends at
 * the last rise of valid, so a glitch on valid can't shorten it.
 let energy = -1
-if t_release > 0 and t_valid > t_release
+if t_release > 0 and t_valid > t_release and abs(comparisons - 11) < 0.5
   meas tran energy integ power from=$&t_release to=$&t_valid
 end
 
@@ -39,5 +45,6 @@ else
   let conversion_nj = energy*1e9
 end
 echo "conversion_nj = $&conversion_nj"
+echo "comparisons = $&comparisons"
 .endc
 .end

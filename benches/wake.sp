@@ -12,7 +12,7 @@ wake-up from power-down to the first valid code, gate view of the logic
 
 .control
 set num_threads=1
-save v(vsup) v(pd) v(valid)
+save v(vsup) v(pd) v(valid) v(xdut.cmp_latch)
 tran 20n 64u 0 20n
 
 let pd_norm = v(pd)/v(vsup)
@@ -24,18 +24,22 @@ let t_valid = -1
 meas tran t_release when pd_norm=0.5 fall=1
 meas tran t_valid when valid_norm=0.5 rise=last
 
-* VALID GLITCHES
-* A glitch on valid lets the host read a code early, so a second rise fails the wake-up.
+* SEQUENCE CHECK
+* A glitch on valid, or a sequence that skips edges, hands the host a wrong code early.
+* The code counts only after exactly one rise of valid and eleven comparisons.
 let valid_high = valid_norm gt 0.5
 let points = length(valid_high)
 let valid_rises = mean((valid_high[1,points-1] - valid_high[0,points-2]) gt 0)*(points-1)
+let latch_high = (v(xdut.cmp_latch)/v(vsup) gt 0.5)*(time lt t_valid)
+let comparisons = mean((latch_high[1,points-1] - latch_high[0,points-2]) gt 0)*(points-1)
 
-if t_release < 0 or t_valid < t_release or valid_rises > 1.5
+if t_release < 0 or t_valid < t_release or valid_rises > 1.5 or abs(comparisons - 11) > 0.5
   let wake_us = 1000
 else
   let wake_us = (t_valid - t_release)*1e6
 end
 echo "wake_us = $&wake_us"
 echo "valid_rises = $&valid_rises"
+echo "comparisons = $&comparisons"
 .endc
 .end

@@ -39,3 +39,59 @@ dac_top is now released through an RC delay of a kit resistor and eight units, a
 the plates. Charge injected into a plate while dac_top is held cancels out of the balance, and
 ``share`` at tt shows an INL within 1.1 codes. The plate switches still give a DNL near 0.9 code
 where bit 7, 8 or 9 turns on, because the small groups' switches cannot shrink with their weight.
+
+Comparator input well on its source
+-----------------------------------
+
+With the n-well of the input pair on its own source node, the well followed the tail node when
+the preamp was enabled and kicked both held inputs by 18 mV common mode. Because cap_a with
+dac_top and cap_b differ in capacitance, that is a gain error of about 3% in X. The well is now
+on vdda_g, and ``comparator`` shows an enable step of 0.2 to 1.4 mV over the corners.
+
+One preamp stage
+----------------
+
+A single resistively loaded stage had to keep its outputs below the pair's source at 0.35 V
+input at ff, 125 C, which left a gain of about 5 there. A standard-Vt bias diode also starved
+the bias at ss. The preamp is now two stages behind an lvt mirror, with a gain of 32 to 77.
+
+SR latch on the StrongARM outputs
+---------------------------------
+
+An SR latch driven directly by the StrongARM loaded its outputs by the held state, so every
+decision leaned toward the held value and q stayed high at -20 uV. Inverters now buffer the
+StrongARM into a NAND SR latch, and ``comparator`` resolves 5 uV at every corner.
+
+Trial code at bit 9
+-------------------
+
+sar_ctrl kept the range trial code 207 in sel when bit 9 started. The RTL self-check caught it
+in the edge table, and sel is now cleared at bit 9's h0.
+
+Reset in the co-simulated view
+------------------------------
+
+pd high at time zero is no edge, so in Verilator the SAR flops never saw their asynchronous
+reset. Every flop now resets to 0, which is also the idle state, so a zero start is idle.
+
+Clock gate edge
+---------------
+
+and2b_1 driving about 80 flop clocks gave a 1.6 ns edge at tt, over the kit's 1.5 ns limit.
+and2b_4 gives 0.45 ns.
+
+Flop flips in the gate view
+---------------------------
+
+With a 50 to 100 ns maximum step and the trap method, flops of the synthesised netlist changed
+state on an edge before gclk had moved. ``wake`` at ss_cold printed a first valid code at 33 us,
+and ``pdown`` at ff_hot saw valid at 39 us, both from a shortened sequence. The gate-view
+benches now run with gear, KLU and a 20 ns maximum step, which gave no slip over 115 edges.
+Trap with 30 ns steps also read the logic charge low (61 pC against about 80 pC).
+
+Header gate drive
+-----------------
+
+Driving the thick-oxide headers hard drew 14 mA from VDD at ff at each wake. The headers are now
+switched through a 100 kOhm poly resistor on their gates while the clamps take pd directly, so
+the rails ramp over about 0.1 us and ``header`` shows 0.7 to 1.4 mA of inrush.
