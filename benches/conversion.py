@@ -106,6 +106,14 @@ def trimmed_errors(temps_c, fulls):
     return [host.temperature(f, gain, offset) - t for t, f in zip(temps_c, fulls)], (gain, offset)
 
 
+def worst(values):
+    """Largest magnitude, whatever its sign."""
+    values = list(values)
+    if not values:
+        raise ConversionError("no value to take the worst of")
+    return max(abs(value) for value in values)
+
+
 def lsb_at(full, gain, offset):
     """Temperature step of one code at a given code."""
     return abs(host.temperature(full + 1, gain, offset) - host.temperature(full, gain, offset))
@@ -148,3 +156,12 @@ def emit(name, value):
     if value is None or (isinstance(value, float) and not math.isfinite(value)):
         raise ConversionError(f"figure {name} has no value")
     print(f"{name} = {value:.6g}")
+
+
+def script(name, main):
+    """Runs a bench script: its figures on stdout, and exit 1 when a conversion failed."""
+    try:
+        sys.exit(main())
+    except ConversionError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,8 +1,6 @@
 """Trimmed reading at 27 C across the supply range, against the reading at 1.8 V."""
 
-import sys
-
-from conversion import FAIL_C, ConversionError, emit, run
+from conversion import FAIL_C, emit, run, script, worst
 from model import host
 
 NOMINAL_V = 1.8
@@ -23,14 +21,10 @@ def main():
     for supply, result in zip(SUPPLIES_V, others):
         shift = host.temperature(result["full"], gain, offset) - reference
         emit(f"shift_{str(supply).replace('.', 'p')}_c", shift)
-        shifts.append(abs(shift))
-    emit("error_c", max(shifts))
+        shifts.append(shift)
+    emit("error_c", worst(shifts))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ConversionError as error:
-        print(f"supply: {error}", file=sys.stderr)
-        sys.exit(1)
+    script("supply", main)

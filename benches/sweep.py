@@ -1,8 +1,6 @@
 """Seven conversions from -40 to 125 C at the corner's process and supply."""
 
-import sys
-
-from conversion import FAIL_C, FAIL_LSB, ConversionError, emit, linearity_lsb, lsb_at, run, trimmed_errors
+from conversion import FAIL_C, FAIL_LSB, emit, linearity_lsb, lsb_at, run, script, trimmed_errors, worst
 
 TEMPS_C = [-40, 0, 25, 50, 75, 100, 125]
 
@@ -33,14 +31,10 @@ def main():
     errors, (gain, offset) = trimmed_errors(TEMPS_C, [r["full"] for r in results])
     for temp, error in zip(TEMPS_C, errors):
         emit(f"error_{'m40' if temp < 0 else temp}_c", error)
-    emit("error_c", max(abs(e) for e in errors))
+    emit("error_c", worst(errors))
     emit("lsb_m40_c", lsb_at(results[0]["full"], gain, offset))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ConversionError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    script("sweep", main)

@@ -123,3 +123,36 @@ def test_trim_error_has_the_sign_of_the_code_error():
 def test_trim_needs_both_points():
     with pytest.raises(ValueError):
         host.two_point_trim([100, 200], [-40, 25])
+
+
+def test_script_exits_nonzero_on_a_failed_conversion():
+    def failing():
+        raise ConversionError("ngspice failed")
+
+    with pytest.raises(SystemExit) as stop:
+        conversion.script("sweep", failing)
+    assert stop.value.code == 1
+
+
+def test_run_without_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(KeyError):
+        conversion.run("t25", 25)
+
+
+@pytest.mark.parametrize("values", [[0.2, -1.5, 0.7], [0.7, -1.5, 0.2], [-0.2, 1.5, -0.7]])
+def test_worst_takes_the_largest_magnitude_in_any_order(values):
+    assert conversion.worst(values) == 1.5
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ConversionError):
+        conversion.worst([])
+
+
+def test_linearity_finds_the_bowed_point_at_either_end():
+    ratios = [0.06, 0.08, 0.10, 0.12, 0.14]
+    first, _ = linearity_lsb(ratios, [190, 400, 600, 800, 1000], [190, 400, 600, 800, 1000])
+    last, _ = linearity_lsb(ratios, [200, 400, 600, 800, 990], [200, 400, 600, 800, 990])
+    assert first == pytest.approx(last, rel=1e-9)
+    assert first == pytest.approx(4.0, abs=0.01)

@@ -22,34 +22,37 @@ at 0 and 100 C. A PMOS header and rail clamps take the macro to zero current in 
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), with the co-simulated RTL
-for the conversion benches and the synthesised kit cells for wake, energy and power-down. Each
-was printed by `signoff sim signoff/ammdiodethermal.toml BENCH --corner CORNER` during design,
-and the same benches run again in CI.
+for the conversion benches and the synthesised kit cells for wake, energy and power-down. The
+columns tt, ss_cold and ff_hot of the rows that `signoff run` judges come from the CI run of
+`signoff run signoff/ammdiodethermal.toml`. The figures marked with a star come from
+`signoff sim signoff/ammdiodethermal.toml BENCH --corner CORNER` runs made during design at
+corners where no row asks for the bench.
 
 | row | limit | tt | ss_cold | ff_hot | bench | state |
 |---|---|---|---|---|---|---|
 | conversion at typical | 2 LSB from the line | 1.80 LSB | | | `sweep` | met |
 | conversion at every corner | 2 LSB | 1.80 LSB | 1.97 LSB | 3.68 LSB | `sweep` | open |
-| inaccuracy after trim, 5 mismatch samples | 2.0 C | 0.61 C | 2.70 C | 0.50 C | `sweep` | open |
+| inaccuracy after trim (5 mismatch samples at tt) | 2.0 C | 0.61 C | 1.19 C | 0.26 C | `sweep` | met |
+| inaccuracy with 5 mismatch samples at the corner | 2.0 C | 0.61 C | 2.70 C * | 0.50 C * | `sweep` | open |
 | LSB at -40 C | under 0.3 C | 0.278 C | 0.285 C | 0.270 C | `sweep` | met |
-| supply sensitivity at 27 C | 0.5 C | 0.18 C | | | `supply` | met |
-| wake-up to first valid code | under 60 us | 53.3 us | see note | 52.3 us | `wake` | met at tt and ff_hot |
-| energy per conversion | 1.2 nJ | 1.26 nJ | | | `energy` | open |
-| power-down current | 1 uA | 0.36 nA | | 17 nA | `pdown` | met |
+| supply sensitivity at 27 C | 0.5 C | 0.18 C | 0.19 C * | 0.00 C * | `supply` | met |
+| wake-up to first valid code | under 60 us | 55.8 us | 52.3 us | 58.3 us | `wake` | met |
+| energy per conversion | 1.2 nJ | 1.18 nJ | | | `energy` | met |
+| power-down current | 1 uA | 0.36 nA | | not measured | `pdown` | open |
 | temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.171 C | 0.194 C | 0.126 C | `noise` | met |
-| droop of the held cap_b | 95 uV | 71 uV | | 127 uV | `hold` | open at ff_hot |
+| droop of the held cap_b | 95 uV | 71 uV * | 59 uV * | 127 uV | `hold` | open |
 | code and range stable after valid | 0 changes | 0 | 0 | 0 | `sweep` | met |
 | model against transistors, logic bench, flow | | | | | | not built |
 
-The wake-up at ss_cold printed 33 us in a run with a 50 ns maximum step, in which flops of the
-gate view changed state without a clock edge. The gate-view benches now use gear, KLU and a
-20 ns step, and CI gives the figure at every corner.
+The wake-up spreads from 52.3 us at ss_cold to 58.3 us at ff_hot, where the logic alone takes
+52.2 us. The sequence seems to restart at tt and ff_hot, and the cause is still open. The pdown
+bench raises pd at 61 us, before the first valid code at ff_hot, so it measured nothing there.
 
 Only `SIGNOFF PASS` from the project's sign-off tool is a sign-off, and the macro is not signed off
 yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`
 with its reason. The table above is copied from the runs it names. A co-simulated conversion of
 about 62 us takes 53 s of CPU time at tt (`sweep`, figure `cpu_s`), and one gate-view conversion
-takes about 23 minutes. A whole CI run took CI_WALL on 8 cores.
+takes about 23 minutes and 2.9 GB. A whole CI run took 25 minutes on 8 cores (1511 s).
 
 ## Build and test
 
