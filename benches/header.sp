@@ -75,7 +75,7 @@ let analog_norm = v(vdda_g)/v(vsup)
 let logic_norm = v(vddd_g)/v(vsup)
 let logic_drop = v(vdd) - v(vddd_g)
 
-* VALUES KEPT BY A FAILED MEASURE
+* FAILED MEASURES
 let t_release = -1
 let t_up_a = -1
 let t_up_d = -1
