@@ -52,7 +52,7 @@ Only `SIGNOFF PASS` from the project's sign-off tool is a sign-off, and the macr
 yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`
 with its reason. The table above is copied from the runs it names. A co-simulated conversion of
 about 62 us takes 53 s of CPU time at tt (`sweep`, figure `cpu_s`), and one gate-view conversion
-takes about 23 minutes and 2.9 GB. A whole CI run took 25 minutes on 8 cores (1511 s).
+takes about 23 minutes and 2.9 GB. A whole CI run took 25 minutes on 8 cores (1468 s, the last run on a clean clone).
 
 ## Build and test
 
