@@ -95,3 +95,21 @@ Header gate drive
 Driving the thick-oxide headers hard drew 14 mA from VDD at ff at each wake. The headers are now
 switched through a 100 kOhm poly resistor on their gates while the clamps take pd directly, so
 the rails ramp over about 0.1 us and ``header`` shows 0.7 to 1.4 mA of inrush.
+
+Header inrush
+-------------
+
+With pd driving the thick-oxide header gates directly, each wake drew 14 mA from VDD at ff_hot
+and 10 mA at tt. A 100 kOhm res_high_po in series with the header gates, with the clamps still
+on pd, brings the inrush to 0.7 to 1.4 mA in ``header``, and the rails still rise in 50 to 110 ns.
+
+Sequence of the gate view
+-------------------------
+
+A wake-up of 33 us at ss_cold passed the 60 us row because the sequence had been cut short
+(the edge counter jumped from bit 4 to the result edge), not because the macro woke early. With
+gear and 20 ns steps the counter instead gains edges at tt and ff_hot (first valid at 55.8 and
+58.3 us against the 52.25 us that the clock count fixes). The cause is still open, and a hold
+race in the dual-edge registers of sar_ctrl is suspected. The wake bench needs a check of the
+sequence (one rise of valid, eleven comparisons, 40 us from the range latch to the bit 0 latch)
+before its figure can be trusted.
