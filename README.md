@@ -36,7 +36,7 @@ corners where no row asks for the bench.
 | inaccuracy with 5 mismatch samples at the corner | 2.0 C | 0.61 C | 2.70 C * | 0.50 C * | `sweep` | open |
 | LSB at -40 C | under 0.3 C | 0.278 C | 0.285 C | 0.270 C | `sweep` | met |
 | supply sensitivity at 27 C | 0.5 C | 0.18 C | 0.19 C * | 0.00 C * | `supply` | met |
-| wake-up to first valid code | under 60 us | 55.8 us | 52.3 us | 58.3 us | `wake` | met |
+| wake-up to first valid code | under 60 us | 55.8 us | 52.3 us | 58.3 us | `wake` | met by signoff, but the sequence gains edges at tt and ff_hot |
 | energy per conversion | 1.2 nJ | 1.18 nJ | | | `energy` | met |
 | power-down current | 1 uA | 0.36 nA | | not measured | `pdown` | open |
 | temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.171 C | 0.194 C | 0.126 C | `noise` | met |
