@@ -2,7 +2,7 @@ power-down supply current after a conversion, clock running, gate view of the lo
 .include $ROOT/cells/ammdiodethermal.spice
 .include $ROOT/build/gates/ammdiodethermal_logic.spice
 .param tpd=3u
-.param tsleep=64u
+.param tsleep=61u
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -40,7 +40,7 @@ xdut VDD 0 clk pd code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ra
 set num_threads=1
 save v(vsup) v(pd) v(valid) v(range) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0) v(xdut.vdda_g) v(xdut.vddd_g) i(vsup)
-tran 20n 79u 0 20n
+tran 20n 76u 0 20n
 
 let supply = -i(vsup)
 let pd_norm = v(pd)/v(vsup)
@@ -58,11 +58,11 @@ meas tran t_sleep when pd_norm=0.5 rise=1
 * RAIL FALL
 * The window starts 5 us after pd rises, well past the clamps' discharge of the rails,
 * and spans ten whole clock cycles.
-meas tran peak max supply from=64u to=69u
-meas tran idd avg supply from=69u to=79u
-meas tran output_max max outputs from=69u to=79u
-meas tran rail_max max rails from=69u to=79u
-meas tran vdd_nom find v(vsup) at=78u
+meas tran peak max supply from=61u to=66u
+meas tran idd avg supply from=66u to=76u
+meas tran output_max max outputs from=66u to=76u
+meas tran rail_max max rails from=66u to=76u
+meas tran vdd_nom find v(vsup) at=75u
 
 let idd_peak_ua = peak*1e6
 let outputs_mv = output_max*1e3
