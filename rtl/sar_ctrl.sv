@@ -1,4 +1,4 @@
-// SAR sequencer and result register of the thermal sensor, clocked on both clock edges.
+// SAR sequencer and result register of the thermal sensor, on both edges of its clock.
 module sar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,84 +18,81 @@ module sar_ctrl (
   output logic       done
 );
 
-  localparam logic [6:0] EDGE_IDLE   = 7'd127;  // wraps to e0 on the first edge after reset
-  localparam logic [6:0] EDGE_LAST   = 7'd100;  // bit 0 h7
-  localparam logic [6:0] EDGE_BIT9   = 7'd21;
+  // A conversion is 102 half-cycles. Even edges (e0, e2, ...) are falling
+  // edges of clk, because the reset synchroniser releases on a rising edge,
+  // and odd edges are rising ones. The cycle counter moves on falling edges,
+  // so cycle c spans e2c and e2c+1.
+  localparam logic [5:0] CYCLE_IDLE  = 6'd63;  // wraps to cycle 0 on the first falling edge
+  localparam logic [5:0] CYCLE_LAST  = 6'd50;  // e100 and e101 (bit 0 h6, h7)
+  localparam logic [5:0] CYCLE_BIT9  = 6'd11;  // e22, bit 9 h0
   localparam logic [9:0] RANGE_TRIAL = 10'd207;
 
-  logic [6:0] edge_count, edge_next;
-  logic [6:0] bit_step;
+  logic [5:0] cycle, cycle_next;
+  logic [5:0] fall_step, rise_step;
   logic [3:0] bit_index;
-  logic [2:0] bit_phase;
-  logic [9:0] result_code;
-  logic       pre_a_next, run_a_next, pre_b_next, run_b_next, share_next, dac_rst_next;
-  logic       off_hi_next, cmp_en_next, cmp_latch_next, range_next, done_next;
+  logic [1:0] fall_phase, rise_phase;
+  logic       in_bits_fall, in_bits_rise, counting;
+
+  logic       pre_a_next, pre_b_next, share_next, cmp_en_next, off_hi_next, range_next, done_next;
   logic [9:0] sel_next, code_next;
+  logic       run_a_next, run_b_next;
+  logic       dac_rst_fall, dac_rst_rise, latch_fall, latch_rise;
 
   // EDGE DECODE
-  assign edge_next   = (edge_count == EDGE_LAST) ? 7'd0 : edge_count + 7'd1;
-  assign bit_step    = edge_next - EDGE_BIT9;
-  assign bit_index   = 4'd9 - bit_step[6:3];
-  assign bit_phase   = bit_step[2:0];
-  assign result_code = {sel[9:1], q};
+  // Falling edges look at the cycle they start, rising edges at the cycle
+  // that the falling edge before them started.
+  assign cycle_next   = (cycle == CYCLE_LAST || cycle == CYCLE_IDLE) ? 6'd0 : cycle + 6'd1;
+  assign in_bits_fall = cycle_next >= CYCLE_BIT9;
+  assign fall_step    = cycle_next - CYCLE_BIT9;
+  assign fall_phase   = fall_step[1:0];      // h0, h2, h4, h6
+  assign bit_index    = 4'd9 - 4'(fall_step[5:2]);
 
-  // NEXT STATE
+  assign counting     = cycle <= CYCLE_LAST;
+  assign in_bits_rise = counting && cycle >= CYCLE_BIT9;
+  assign rise_step    = cycle - CYCLE_BIT9;
+  assign rise_phase   = rise_step[1:0];      // h1, h3, h5, h7
+
+  // FALLING-EDGE CONTROLS
   always_comb begin
-    pre_a_next     = pre_a;
-    run_a_next     = run_a;
-    pre_b_next     = pre_b;
-    run_b_next     = run_b;
-    share_next     = share;
-    dac_rst_next   = dac_rst;
-    off_hi_next    = off_hi;
-    sel_next       = sel;
-    cmp_en_next    = cmp_en;
-    cmp_latch_next = cmp_latch;
-    code_next      = code;
-    range_next     = range;
-    done_next      = done;
+    pre_a_next   = pre_a;
+    pre_b_next   = pre_b;
+    share_next   = share;
+    cmp_en_next  = cmp_en;
+    off_hi_next  = off_hi;
+    sel_next     = sel;
+    code_next    = code;
+    range_next   = range;
+    done_next    = done;
+    dac_rst_fall = dac_rst;
+    latch_fall   = cmp_latch;
 
-    if (edge_next == 7'd0) begin
-      pre_a_next     = 1'b1;
-      pre_b_next     = 1'b1;
-      run_a_next     = 1'b0;
-      run_b_next     = 1'b0;
-      share_next     = 1'b0;
-      cmp_en_next    = 1'b0;
-      cmp_latch_next = 1'b0;
-      dac_rst_next   = 1'b1;
-      off_hi_next    = 1'b1;
-      sel_next       = RANGE_TRIAL;
+    if (cycle_next == 6'd0) begin
+      pre_a_next   = 1'b1;
+      pre_b_next   = 1'b1;
+      share_next   = 1'b0;
+      cmp_en_next  = 1'b0;
+      off_hi_next  = 1'b1;
+      sel_next     = RANGE_TRIAL;
+      dac_rst_fall = 1'b1;
+      latch_fall   = 1'b0;
 
       // Result edge, shared with the next e0
-      if (edge_count == EDGE_LAST) begin
-        code_next  = result_code;
+      if (cycle == CYCLE_LAST) begin
+        code_next  = {sel[9:1], q};
         range_next = off_hi;
         done_next  = 1'b1;
       end
-    end else if (edge_next < EDGE_BIT9) begin
-      case (edge_next)
-        7'd2: begin
-          pre_a_next = 1'b0;
-          pre_b_next = 1'b0;
-        end
-        7'd3: begin
-          run_a_next = 1'b1;
-          run_b_next = 1'b1;
-        end
-        7'd4: dac_rst_next = 1'b0;
-        7'd5: run_a_next = 1'b0;
-        7'd6: begin
-          share_next  = 1'b1;
-          cmp_en_next = 1'b1;
-        end
-        7'd19: run_b_next = 1'b0;
-        7'd20: cmp_latch_next = 1'b1;
+    end else if (!in_bits_fall) begin
+      case (cycle_next)
+        6'd1:  begin pre_a_next = 1'b0; pre_b_next = 1'b0; end  // e2
+        6'd2:  dac_rst_fall = 1'b0;                             // e4
+        6'd3:  share_next = 1'b1;                               // e6
+        6'd10: cmp_en_next = 1'b1;                              // e20, after core B has stopped
         default: ;
       endcase
     end else begin
-      case (bit_phase)
-        3'd0: begin
+      case (fall_phase)
+        2'd0: begin
           if (bit_index == 4'd9) begin
             off_hi_next = q;
             sel_next    = '0;
@@ -103,73 +100,100 @@ module sar_ctrl (
             sel_next[bit_index + 4'd1] = q;
           end
           sel_next[bit_index] = 1'b1;
-          share_next     = 1'b0;
-          cmp_en_next    = 1'b0;
-          cmp_latch_next = 1'b0;
-          pre_a_next     = 1'b1;
+          share_next  = 1'b0;
+          cmp_en_next = 1'b0;
+          latch_fall  = 1'b0;
+          pre_a_next  = 1'b1;
         end
-        3'd1: dac_rst_next = 1'b1;
-        3'd2: pre_a_next = 1'b0;
-        3'd3: run_a_next = 1'b1;
-        3'd4: dac_rst_next = 1'b0;
-        3'd5: run_a_next = 1'b0;
-        3'd6: begin
+        2'd1: pre_a_next = 1'b0;
+        2'd2: dac_rst_fall = 1'b0;
+        default: begin
           share_next  = 1'b1;
           cmp_en_next = 1'b1;
         end
-        default: cmp_latch_next = 1'b1;
       endcase
     end
   end
 
-  // REGISTERS
-  dual_edge_reg #(.WIDTH(7), .IDLE(EDGE_IDLE)) edge_reg (.clk, .rst_n, .d(edge_next), .q(edge_count));
+  // RISING-EDGE CONTROLS
+  always_comb begin
+    run_a_next   = run_a;
+    run_b_next   = run_b;
+    dac_rst_rise = dac_rst;
+    latch_rise   = cmp_latch;
 
-  dual_edge_reg pre_a_reg     (.clk, .rst_n, .d(pre_a_next),     .q(pre_a));
-  dual_edge_reg run_a_reg     (.clk, .rst_n, .d(run_a_next),     .q(run_a));
-  dual_edge_reg pre_b_reg     (.clk, .rst_n, .d(pre_b_next),     .q(pre_b));
-  dual_edge_reg run_b_reg     (.clk, .rst_n, .d(run_b_next),     .q(run_b));
-  dual_edge_reg share_reg     (.clk, .rst_n, .d(share_next),     .q(share));
-  dual_edge_reg cmp_en_reg    (.clk, .rst_n, .d(cmp_en_next),    .q(cmp_en));
-  dual_edge_reg cmp_latch_reg (.clk, .rst_n, .d(cmp_latch_next), .q(cmp_latch));
-  dual_edge_reg off_hi_reg    (.clk, .rst_n, .d(off_hi_next),    .q(off_hi));
-  dual_edge_reg range_reg     (.clk, .rst_n, .d(range_next),     .q(range));
-  dual_edge_reg done_reg      (.clk, .rst_n, .d(done_next),      .q(done));
+    if (counting && !in_bits_rise) begin
+      case (cycle)
+        6'd1:  begin run_a_next = 1'b1; run_b_next = 1'b1; end  // e3
+        6'd2:  run_a_next = 1'b0;                               // e5, t1
+        6'd9:  run_b_next = 1'b0;                               // e19, t2 = 8 t1
+        6'd10: latch_rise = 1'b1;                               // e21, range comparison
+        default: ;
+      endcase
+    end else if (in_bits_rise) begin
+      case (rise_phase)
+        2'd0: dac_rst_rise = 1'b1;
+        2'd1: run_a_next = 1'b1;
+        2'd2: run_a_next = 1'b0;
+        default: latch_rise = 1'b1;
+      endcase
+    end
+  end
 
-  dual_edge_reg #(.IDLE(1'b1)) dac_rst_reg (.clk, .rst_n, .d(dac_rst_next), .q(dac_rst));
+  // FALLING-EDGE REGISTERS
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cycle                                  <= CYCLE_IDLE;
+      {pre_a, pre_b, share, cmp_en, off_hi}  <= '0;
+      sel                                    <= '0;
+      {code, range, done}                    <= '0;
+    end else begin
+      cycle                                  <= cycle_next;
+      {pre_a, pre_b, share, cmp_en, off_hi}  <= {pre_a_next, pre_b_next, share_next, cmp_en_next, off_hi_next};
+      sel                                    <= sel_next;
+      {code, range, done}                    <= {code_next, range_next, done_next};
+    end
 
-  dual_edge_reg #(.WIDTH(10)) sel_reg  (.clk, .rst_n, .d(sel_next),  .q(sel));
-  dual_edge_reg #(.WIDTH(10)) code_reg (.clk, .rst_n, .d(code_next), .q(code));
+  // RISING-EDGE REGISTERS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      {run_a, run_b} <= '0;
+    else
+      {run_a, run_b} <= {run_a_next, run_b_next};
+
+  // BOTH EDGES
+  dual_edge_reg #(.IDLE(1'b1)) dac_rst_reg (.clk, .rst_n, .d_rise(dac_rst_rise), .d_fall(dac_rst_fall), .q(dac_rst));
+  dual_edge_reg                latch_reg   (.clk, .rst_n, .d_rise(latch_rise),   .d_fall(latch_fall),   .q(cmp_latch));
 
 endmodule
 
-// Register that loads on both clock edges and switches glitch-free.
+// Register that loads d_rise on rising and d_fall on falling edges, glitch-free.
 module dual_edge_reg #(
-  parameter int              WIDTH = 1,
-  parameter logic [WIDTH-1:0] IDLE = '0
+  parameter logic IDLE = 1'b0
 ) (
-  input  logic             clk,
-  input  logic             rst_n,
-  input  logic [WIDTH-1:0] d,
-  output logic [WIDTH-1:0] q
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d_rise,
+  input  logic d_fall,
+  output logic q
 );
 
   // The value is rise XOR fall XOR IDLE. Only one half changes on an edge, so
-  // the output has no hazard, and every flop resets to zero, which is also the
+  // the output has no hazard, and both flops reset to zero, which is also the
   // power-up state of a two-state simulator.
-  logic [WIDTH-1:0] rise_half, fall_half;
+  logic rise_half, fall_half;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      rise_half <= '0;
+      rise_half <= 1'b0;
     else
-      rise_half <= d ^ fall_half ^ IDLE;
+      rise_half <= d_rise ^ fall_half ^ IDLE;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)
-      fall_half <= '0;
+      fall_half <= 1'b0;
     else
-      fall_half <= d ^ rise_half ^ IDLE;
+      fall_half <= d_fall ^ rise_half ^ IDLE;
 
   assign q = rise_half ^ fall_half ^ IDLE;
 

@@ -68,17 +68,18 @@ module logic_tb;
   function automatic logic [18:0] expected_controls(int n, real x);
     int         bit_index, half;
     logic [9:0] decided, trial;
-    logic       e_pre_a, e_run_a, e_pre_b, e_run_b, e_share, e_dac_rst, e_off_hi, e_latch;
-    half      = (n - 21) % 8;
-    bit_index = 9 - (n - 21) / 8;
+    logic       e_pre_a, e_run_a, e_pre_b, e_run_b, e_share, e_dac_rst, e_off_hi, e_cmp_en, e_latch;
+    half      = (n - 22) % 8;
+    bit_index = 9 - (n - 22) / 8;
     e_pre_b   = n < 2;
     e_run_b   = n >= 3 && n < 19;
-    if (n < 21) begin
+    if (n < 22) begin
       e_pre_a   = n < 2;
       e_run_a   = n >= 3 && n < 5;
       e_dac_rst = n < 4;
       e_share   = n >= 6;
-      e_latch   = n == 20;
+      e_cmp_en  = n >= 20;
+      e_latch   = n == 21;
       e_off_hi  = 1'b1;
       trial     = 10'd207;
     end else begin
@@ -86,12 +87,13 @@ module logic_tb;
       e_run_a   = half == 3 || half == 4;
       e_dac_rst = half >= 1 && half < 4;
       e_share   = half >= 6;
+      e_cmp_en  = half >= 6;
       e_latch   = half == 7;
       e_off_hi  = expected_range(x);
       decided   = 10'(expected_code(x));
       trial     = ((decided >> (bit_index + 1)) << (bit_index + 1)) | (10'd1 << bit_index);
     end
-    return {e_pre_a, e_run_a, e_pre_b, e_run_b, e_share, e_dac_rst, e_off_hi, trial, e_share, e_latch};
+    return {e_pre_a, e_run_a, e_pre_b, e_run_b, e_share, e_dac_rst, e_off_hi, trial, e_cmp_en, e_latch};
   endfunction
 
   // EDGE MONITOR
@@ -104,6 +106,8 @@ module logic_tb;
   real         edge_time, run_a_rise, run_b_rise, t1, t2;
   logic        run_a_polarity, run_b_polarity;
   int          t1_errors;
+  int          polarity_errors = 0;
+  logic [18:0] rise_moves = '0, fall_moves = '0;   // controls seen changing on each polarity
   bit          result_edge = 0;
   int          checked_results = 0;
 
@@ -145,15 +149,15 @@ module logic_tb;
 
   always @(clk) begin
     edge_time   = $realtime;
-    result_edge = (n == 100);
+    result_edge = (n == 101);
     #(SAMPLE_NS);
     if ($isunknown({controls, code, range, valid}))
       unknown_errors++;
     if (!pd) begin
       if (pre_b && !previous_controls[16]) begin
         if (n >= 0)
-          check(n == 100, $sformatf("conversion %0d lasted %0d edges instead of 101", conversion, n + 1));
-        if (n == 100)
+          check(n == 101, $sformatf("conversion %0d lasted %0d edges instead of 102", conversion, n + 1));
+        if (n == 101)
           finish_conversion();
         start_conversion();
         n = 0;
@@ -171,7 +175,12 @@ module logic_tb;
         if (cmp_latch && !previous_controls[0] && ((controls ^ previous_controls) & ~19'b1) != 0)
           latch_errors++;
 
-        if (!dac_rst && previous_controls[13] && !(n == 4 || (n >= 21 && (n - 21) % 8 == 4)))
+        if (clk)
+          rise_moves |= controls ^ previous_controls;
+        else
+          fall_moves |= controls ^ previous_controls;
+
+        if (!dac_rst && previous_controls[13] && !(n == 4 || (n >= 22 && (n - 22) % 8 == 4)))
           release_errors++;
 
         if (run_a && !previous_controls[17]) begin
@@ -223,8 +232,8 @@ module logic_tb;
   // WAKE TIME
   // A pd fall in the high phase lets gclk rise at once, which takes up to half
   // a period off the two synchroniser edges.
-  localparam real WAKE_MIN_NS = 51500.0;
-  localparam real WAKE_MAX_NS = 54000.0;
+  localparam real WAKE_MIN_NS = 52000.0;
+  localparam real WAKE_MAX_NS = 54500.0;
   real pd_fall, first_valid;
 
   task automatic wake(input real clock_offset_ns);
@@ -265,6 +274,9 @@ module logic_tb;
     #3500;
 
     check(checked_results == 10, $sformatf("%0d results checked instead of 10", checked_results));
+    // Only dac_rst (bit 13) and cmp_latch (bit 0) may move on both polarities.
+    polarity_errors = $countones(rise_moves & fall_moves & ~19'h02001);
+    check(polarity_errors == 0, $sformatf("%0d controls moved on both clock polarities: %b", polarity_errors, rise_moves & fall_moves));
     check(hold_errors == 0, $sformatf("code or range moved off a result edge %0d times", hold_errors));
     check(unknown_errors == 0, $sformatf("%0d edges with an unknown output after reset", unknown_errors));
     $display("reset_unknown = %0d", unknown_errors);

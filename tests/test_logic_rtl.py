@@ -56,17 +56,14 @@ def run_bench_on(tmp_path, old, new):
 
 
 def test_bench_catches_a_short_t2(tmp_path):
-    output = run_bench_on(tmp_path, "7'd19: run_b_next", "7'd18: run_b_next")
+    output = run_bench_on(tmp_path, "6'd9:  run_b_next", "6'd8:  run_b_next")
     _, failed = closing_line(output)
     assert failed > 0
-    assert "t2 7400.0 ns" in output
+    assert "t2 7000.0 ns" in output
 
 
 def test_bench_catches_a_range_that_follows_off_hi(tmp_path):
-    output = run_bench_on(
-        tmp_path,
-        "dual_edge_reg range_reg     (.clk, .rst_n, .d(range_next),     .q(range));",
-        "assign range = off_hi;")
+    output = run_bench_on(tmp_path, "{code_next, range_next, done_next}", "{code_next, off_hi_next, done_next}")
     _, failed = closing_line(output)
     assert failed > 0
     assert "code or range moved off a result edge" in output
@@ -75,8 +72,8 @@ def test_bench_catches_a_range_that_follows_off_hi(tmp_path):
 def test_bench_catches_a_latch_beside_the_share_switch(tmp_path):
     output = run_bench_on(
         tmp_path,
-        "cmp_en_next = 1'b1;\n        end\n        default:",
-        "cmp_en_next = 1'b1;\n          cmp_latch_next = 1'b1;\n        end\n        default:")
+        "cmp_en_next = 1'b1;\n        end\n      endcase",
+        "cmp_en_next = 1'b1;\n          latch_fall  = 1'b1;\n        end\n      endcase")
     _, failed = closing_line(output)
     assert failed > 0
     assert "cmp_latch rose with another control" in output
