@@ -77,7 +77,6 @@ def conversion_result(figures, vdd):
         "ratio": x / (1.0 - x),
         "v_a": v_a,
         "v_b": v_b,
-        "droop": v_b - figures["v_b_last"] if "v_b_last" in figures else None,
         "t_valid_us": figures["t_valid_us"],
         "changed": changed,
     }

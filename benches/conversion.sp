@@ -30,9 +30,9 @@ meas tran code1 find v(code1) at=61.9u
 meas tran code0 find v(code0) at=61.9u
 
 * SAMPLED VOLTAGES
-meas tran v_a find v(xdut.cap_a) when v(xdut.share)=0.8 rise=1
-meas tran v_b find v(xdut.cap_b) when v(xdut.cmp_latch)=0.8 rise=1
-meas tran v_b_last find v(xdut.cap_b) when v(xdut.cmp_latch)=0.8 rise=11
+* Both are read in bit 0, V_A as its share switch closes and V_B at its latch.
+meas tran v_a find v(xdut.cap_a) when v(xdut.share)=0.8 rise=11
+meas tran v_b find v(xdut.cap_b) when v(xdut.cmp_latch)=0.8 rise=11
 
 let t_valid_us = t_valid*1e6
 echo "t_valid_us = $&t_valid_us"
@@ -52,6 +52,5 @@ echo "code1 = $&code1"
 echo "code0 = $&code0"
 echo "v_a = $&v_a"
 echo "v_b = $&v_b"
-echo "v_b_last = $&v_b_last"
 .endc
 .end

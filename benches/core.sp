@@ -13,8 +13,7 @@ vrun_b run_b_s 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd} 9.5u {vdd} {9.5u+tr} 0)
 rrun_b run_b_s run_b 1k
 
 * CORES
-xa vdda_g 0 pre run_a cap_a sense_core
-xb vdda_g 0 pre run_b cap_b sense_core
+xpair vdda_g 0 pre run_a pre run_b cap_a cap_b sense_pair
 
 * COMPARATOR GATES
 xgate_a cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=128 mult=128 $ stand-in for the comparator gate, 0.4 pF

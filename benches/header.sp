@@ -1,6 +1,6 @@
 power-down header with a sensing core and a clocked logic load
 .include cells/header.spice
-.include cells/sense_core.spice
+.include cells/sense_pair.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tr=1n
@@ -54,7 +54,7 @@ rrun run_s run 1k
 xhdr vdd 0 vdda_g vddd_g pd header
 
 * ANALOG LOAD
-xcore vdda_g 0 pre run cap sense_core
+xpair vdda_g 0 pre run pre 0 cap cap_b sense_pair $ core B precharged and idle
 xgate cap 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=480 mult=480 $ comparator input gate on cap_a
 xbias vdda_g 0 0 sky130_fd_pr__res_high_po w=0.69 l=200 $ about 20 uA, preamp and bias
 

@@ -22,13 +22,11 @@ vrun_a run_a_src 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
 rrun_a run_a_src run_a 1k
 vrun_b run_b_src 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd} 9.5u {vdd} {9.5u+tr} 0)
 rrun_b run_b_src run_b 1k
-xcore_a vdda 0 pre run_a cap_a sense_core
-xcore_b vdda 0 pre run_b cap_b sense_core
+xpair vdda 0 pre run_a pre run_b cap_a cap_b sense_pair
 xcomparator vdda 0 cap_a cap_b low low q comparator
 
 * PRECHARGE STATE
-xcore_a_pre vdda 0 high low cap_a_pre sense_core
-xcore_b_pre vdda 0 high low cap_b_pre sense_core
+xpair_pre vdda 0 high low high low cap_a_pre cap_b_pre sense_pair
 xcomparator_pre vdda 0 cap_a_pre cap_b_pre low low q_pre comparator
 iprobe 0 cap_a_pre dc 0 ac 1 $ reads C_S for the kT/C cross-check
 
@@ -41,16 +39,14 @@ idecay_a 0 cap_a_decay dc 0
 vdecay_b decay_b_src 0 0.55
 rdecay_b decay_b_src cap_b_decay 1e9 noisy=0
 idecay_b 0 cap_b_decay dc 0
-xcore_a_decay vdda 0 low high cap_a_decay sense_core
-xcore_b_decay vdda 0 low high cap_b_decay sense_core
+xpair_decay vdda 0 low high low high cap_a_decay cap_b_decay sense_pair
 xcomparator_decay vdda 0 cap_a_decay cap_b_decay low low q_decay comparator
 
 * SHARED STATE
 * Every DAC group is selected, the largest capacitance on dac_top and so the largest switch noise on cap_a.
 rshare_a decay_a_src cap_a_share 1e9 noisy=0
 rshare_b decay_b_src cap_b_share 1e9 noisy=0
-xcore_a_share vdda 0 low low cap_a_share sense_core
-xcore_b_share vdda 0 low low cap_b_share sense_core
+xpair_share vdda 0 low low low low cap_a_share cap_b_share sense_pair
 xshare vdda 0 cap_a_share dac_top high tgate
 xdac vdda 0 dac_top high high high high high high high high high high high low cdac
 xcomparator_share vdda 0 cap_a_share cap_b_share high low q_share comparator

@@ -37,7 +37,7 @@ vsel9 sel9_s 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
 rsel9 sel9_s sel9 1k
 
 * CORE, SWITCH AND DAC
-xa vdda_g 0 pre run cap_a sense_core
+xpair vdda_g 0 pre run pre 0 cap_a cap_b sense_pair $ core B precharged and idle
 xgate cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=128 mult=128 $ stand-in for the comparator gate
 xshare vdda_g 0 cap_a top share tgate
 xdac vdda_g 0 top sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 off_hi rst cdac

@@ -13,8 +13,9 @@ xlogic VDD vddd_g VSS clk pd q pre_a run_a pre_b run_b share dac_rst off_hi
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range valid ammdiodethermal_logic
 
 * SENSING CORES
-xcore_a vdda_g VSS pre_a run_a cap_a sense_core
-xcore_b vdda_g VSS pre_b run_b cap_b sense_core
+xpair vdda_g VSS pre_a run_a pre_b run_b cap_a cap_b sense_pair
+cwire_cap_a cap_a VSS 40f $ wire estimate, pair to share switch and comparator
+cwire_cap_b cap_b VSS 40f $ wire estimate, pair to comparator
 
 * CHARGE SHARING
 xshare vdda_g VSS cap_a dac_top share tgate

@@ -23,7 +23,6 @@ def printout(code=0b1001101011, range_bit=1, early=None, v_a=0.655, v_b=0.601):
         f"range_early = {VDD if early_range else 0}",
         f"v_a = {v_a}",
         f"v_b = {v_b}",
-        f"v_b_last = {v_b - 20e-6}",
     ]
     return "\n".join(text)
 
@@ -41,7 +40,6 @@ def test_result_ratio_and_full_code():
     assert result["full"] == 0b1001101011 + host.STEP_LSB
     x = (0.655 - 0.601) / 0.655
     assert result["ratio"] == pytest.approx(x / (1 - x), rel=1e-9)
-    assert result["droop"] == pytest.approx(20e-6)
     assert result["changed"] == 0
 
 

@@ -1,23 +1,0 @@
-.subckt sense_core vdda_g vss pre run cap
-* SAMPLING CAPACITOR
-xcs cap vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4096 mult=4096 $ 4096 units, 12.8 pF: LSB/C_A near 1.15e-4 with the LSB as two units in series
-
-* DIODE
-* Collector is the substrate. The base is the n-well, so the decay starts and stops there and no switch carries the emitter current.
-xq vss base cap sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* BASE DRIVER
-xmn_base base run vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 150 Ohm, under 20 Ohm seen from the emitter at beta near 16
-xmp_base base run vdda_g vdda_g sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the n-well and its 15 fF within a few ns
-
-* PRECHARGE T-SWITCH
-xmn_pre preb pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp_pre preb pre vdda_g vdda_g sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_top mid preb vdda_g vdda_g sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 13 pF to the rail within 1 us at ss_cold
-xmp_cap cap preb mid vdda_g sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ thick oxide: its p+ junction leaks a tenth of a thin device's at 125 C
-xmn_mid mid preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes the upper device's leakage to vss while off
-
-* WIRING
-cwire_cap cap vss 40f $ wire estimate, core to share switch and comparator
-cwire_base base vss 10f $ wire estimate
-.ends sense_core
