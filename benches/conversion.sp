@@ -2,14 +2,14 @@ first conversion after power-up, co-simulated logic
 .include $ROOT/cells/ammdiodethermal.spice
 .include $ROOT/cells/logic_cosim.spice
 .model logic_cosim_model d_cosim simulation="$ROOT/build/cosim/logic_cosim.so"
-.param tpd=2u
+.param tpd=1u
 .include $ROOT/benches/drive.inc
 
 .control
 set num_threads=1
 save v(valid) v(range) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.cap_a) v(xdut.cap_b) v(xdut.share) v(xdut.cmp_latch)
-tran 20n 62u 0 50n
+tran 20n 61u 0 50n
 
 * FIRST RESULT
 meas tran t_valid when v(valid)=0.8 rise=1
@@ -17,17 +17,17 @@ let t_early = t_valid + 3u
 meas tran range_early find v(range) at=$&t_early
 meas tran code9_early find v(code9) at=$&t_early
 meas tran code0_early find v(code0) at=$&t_early
-meas tran range find v(range) at=61.9u
-meas tran code9 find v(code9) at=61.9u
-meas tran code8 find v(code8) at=61.9u
-meas tran code7 find v(code7) at=61.9u
-meas tran code6 find v(code6) at=61.9u
-meas tran code5 find v(code5) at=61.9u
-meas tran code4 find v(code4) at=61.9u
-meas tran code3 find v(code3) at=61.9u
-meas tran code2 find v(code2) at=61.9u
-meas tran code1 find v(code1) at=61.9u
-meas tran code0 find v(code0) at=61.9u
+meas tran range find v(range) at=60.9u
+meas tran code9 find v(code9) at=60.9u
+meas tran code8 find v(code8) at=60.9u
+meas tran code7 find v(code7) at=60.9u
+meas tran code6 find v(code6) at=60.9u
+meas tran code5 find v(code5) at=60.9u
+meas tran code4 find v(code4) at=60.9u
+meas tran code3 find v(code3) at=60.9u
+meas tran code2 find v(code2) at=60.9u
+meas tran code1 find v(code1) at=60.9u
+meas tran code0 find v(code0) at=60.9u
 
 * SAMPLED VOLTAGES
 * Both are read in bit 0, V_A as its share switch closes and V_B at its latch.

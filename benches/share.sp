@@ -1,61 +1,132 @@
-charge sharing of core A onto the DAC at one code
-.param code=0 off=0 tr=1n
+charge sharing of core A onto the DAC: settling at the latch instant and the window start
+.param code=0 step=0 tr=1n
+
+* SUPPLY AND HEADER
 vsup vsup 0 {vdd}
-rsup vsup vdda_g 10
-cdec vdda_g 0 1n
+rsup vsup VDD 0.5
+vpd pd_src 0 0
+rpd pd_src pd 1k
+xheader VDD 0 vdda_g vddd_g pd header
 
 * CONTROLS
-vpre pre_s 0 pwl(0 {vdd} 1u {vdd} {1u+tr} 0)
-rpre pre_s pre 1k
-vrun run_s 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
-rrun run_s run 1k
-vrst rst_s 0 pwl(0 {vdd} 2u {vdd} {2u+tr} 0)
-rrst rst_s rst 1k
-vshare share_s 0 pwl(0 0 3u 0 {3u+tr} {vdd})
-rshare share_s share 1k
-voff off_s 0 {vdd*off}
-roff off_s off_hi 1k
-vsel0 sel0_s 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-rsel0 sel0_s sel0 1k
-vsel1 sel1_s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-rsel1 sel1_s sel1 1k
-vsel2 sel2_s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-rsel2 sel2_s sel2 1k
-vsel3 sel3_s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-rsel3 sel3_s sel3 1k
-vsel4 sel4_s 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-rsel4 sel4_s sel4 1k
-vsel5 sel5_s 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-rsel5 sel5_s sel5 1k
-vsel6 sel6_s 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-rsel6 sel6_s sel6 1k
-vsel7 sel7_s 0 {vdd*(floor(code/128) - 2*floor(code/256))}
-rsel7 sel7_s sel7 1k
-vsel8 sel8_s 0 {vdd*(floor(code/256) - 2*floor(code/512))}
-rsel8 sel8_s sel8 1k
-vsel9 sel9_s 0 {vdd*(floor(code/512) - 2*floor(code/1024))}
-rsel9 sel9_s sel9 1k
+* One bit of the edge table at 0.5 us a half-cycle: precharge to h2, decay from h3 to h5,
+* plates and dac_top reset to h4, share and preamp enable at h6. The latch would fire at
+* h7 (3.5 us) and stays low here, so the input is read undisturbed.
+vpre pre_src 0 pwl(0 {vdd} 1u {vdd} {1u+tr} 0)
+rpre pre_src pre 1k
+vrun run_src 0 pwl(0 0 1.5u 0 {1.5u+tr} {vdd} 2.5u {vdd} {2.5u+tr} 0)
+rrun run_src run 1k
+vrst rst_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} 0)
+rrst rst_src rst 1k
+vshare share_src 0 pwl(0 0 3u 0 {3u+tr} {vdd})
+rshare share_src share 1k
+vlatch latch_src 0 0
+rlatch latch_src latch 1k
 
-* CORE, SWITCH AND DAC
-xpair vdda_g 0 pre run pre 0 cap_a cap_b sense_pair $ core B precharged and idle
-xgate cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=128 mult=128 $ stand-in for the comparator gate
+* PLATES
+* Each plate switch sees its select ORed with the reset, as the logic drives it.
+vstep step_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*step})
+rstep step_src step_on 1k
+vplate0 plate0_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/1) - 2*floor(code/2))})
+rplate0 plate0_src plate_on0 1k
+vplate1 plate1_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/2) - 2*floor(code/4))})
+rplate1 plate1_src plate_on1 1k
+vplate2 plate2_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/4) - 2*floor(code/8))})
+rplate2 plate2_src plate_on2 1k
+vplate3 plate3_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/8) - 2*floor(code/16))})
+rplate3 plate3_src plate_on3 1k
+vplate4 plate4_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/16) - 2*floor(code/32))})
+rplate4 plate4_src plate_on4 1k
+vplate5 plate5_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/32) - 2*floor(code/64))})
+rplate5 plate5_src plate_on5 1k
+vplate6 plate6_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/64) - 2*floor(code/128))})
+rplate6 plate6_src plate_on6 1k
+vplate7 plate7_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/128) - 2*floor(code/256))})
+rplate7 plate7_src plate_on7 1k
+vplate8 plate8_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/256) - 2*floor(code/512))})
+rplate8 plate8_src plate_on8 1k
+vplate9 plate9_src 0 pwl(0 {vdd} 2u {vdd} {2u+tr} {vdd*(floor(code/512) - 2*floor(code/1024))})
+rplate9 plate9_src plate_on9 1k
+
+* CORES, SWITCH, DAC AND COMPARATOR
+* Core B is precharged and decays with core A, then holds inn.
+xpair vdda_g 0 pre run pre run cap_a cap_b sense_pair
+cwire_cap_a cap_a 0 40f $ wire estimate, as in the top level
+cwire_cap_b cap_b 0 40f
 xshare vdda_g 0 cap_a top share tgate
-xdac vdda_g 0 top sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 off_hi rst cdac
+xdac vdda_g 0 top plate_on9 plate_on8 plate_on7 plate_on6 plate_on5 plate_on4 plate_on3 plate_on2 plate_on1 plate_on0 step_on rst cdac
+xcmp vdda_g 0 cap_a cap_b share latch q comparator
+cq q 0 10f $ SAR logic input
 
 .control
 set num_threads=1
 save v(cap_a) v(top)
-tran 2n 4u 0 10n
-meas tran v_a find v(cap_a) at=2.99u
-meas tran v_share find v(cap_a) at=3.5u
-meas tran v_late find v(cap_a) at=3.9u
-let drift_uv = (v_late - v_share)*1e6
-echo "drift_uv = $&drift_uv"
-meas tran v_top find v(top) at=3.9u
-let ratio_lsb = (v_a/v_share - 1)/1.089e-4
-echo "v_a = $&v_a"
-echo "v_share = $&v_share"
-echo "v_top = $&v_top"
-echo "ratio_lsb = $&ratio_lsb"
+
+* 0 keeps the deck's own code; then the largest shared capacitance, a code whose small
+* groups float, and a mid code in each window
+let worst_residual = 0
+let worst_plate_drift = 0
+let window_ratio = -1
+let runs = 0
+let full_drift = 0
+foreach pair 0 1 2 3
+  if $pair = 1
+    alterparam code = 1023
+    alterparam step = 1
+    reset
+  end
+  if $pair = 2
+    alterparam code = 992
+    alterparam step = 1
+    reset
+  end
+  if $pair = 3
+    alterparam code = 512
+    alterparam step = 0
+    reset
+  end
+  tran 2n 6u 0 10n
+
+* The slow drift after settling is leakage. It is extrapolated back to the latch
+* instant, so the residual is the unsettled part alone.
+  let v_a = -1
+  let v_latch = -1
+  let v_mid = -1
+  let v_end = -1
+  meas tran v_a find v(cap_a) at=2.99u
+  meas tran v_latch find v(cap_a) at=3.5u
+  meas tran v_mid find v(cap_a) at=4.5u
+  meas tran v_end find v(cap_a) at=6u
+  let drift = (v_end - v_mid)/1.5u
+  let settled = v_mid - drift*1u
+  let residual = abs(v_latch - settled)
+  if v_a < 0 or v_latch < 0 or v_mid < 0 or v_end < 0
+    let residual = 1
+  end
+  if residual > worst_residual
+    let worst_residual = residual
+  end
+  if $pair = 0
+    let window_ratio = v_a/settled - 1
+  end
+  if $pair = 1
+    let full_drift = drift
+  end
+  if $pair = 2
+    let worst_plate_drift = abs(drift - full_drift)*0.5u
+  end
+  let runs = runs + 1
+end
+
+if runs < 4 or window_ratio < 0
+  let worst_residual = 1
+end
+let value = worst_residual*1e6
+echo "residual_uv = $&value"
+* X/(1-X) per code in the host mapping
+let value = window_ratio/1.1332e-4
+echo "window_lsb = $&value"
+let value = worst_plate_drift*1e6
+echo "plate_leak_uv = $&value"
 .endc
 .end

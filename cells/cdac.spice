@@ -1,4 +1,4 @@
-.subckt cdac vdda_g vss top sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 off_hi rst
+.subckt cdac vdda_g vss top plate_on9 plate_on8 plate_on7 plate_on6 plate_on5 plate_on4 plate_on3 plate_on2 plate_on1 plate_on0 step_on rst
 * Every capacitor is the 1.1 um unit of the sensing cores, so the code keeps its
 * ratio to C_A over the cap corners. The unselected groups float on dac_top, and
 * their switches scale with the bit weight so that the floating parasitic is a
@@ -25,17 +25,19 @@ xcoff top vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=123 mult=123 $ low window
 xcstep top bot_step sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=310 mult=310 $ step of 620 LSB: 400 codes overlap between windows
 
 * GROUP SWITCHES
-xsw9 vdda_g vss sel9 rst bot9 cdac_switch wsw=13.44
-xsw8 vdda_g vss sel8 rst bot8 cdac_switch wsw=6.72
-xsw7 vdda_g vss sel7 rst bot7 cdac_switch wsw=3.36
-xsw6 vdda_g vss sel6 rst bot6 cdac_switch wsw=1.68
-xsw5 vdda_g vss sel5 rst bot5 cdac_switch wsw=0.84
-xsw4 vdda_g vss sel4 rst bot4 cdac_switch wsw=0.42
-xsw3 vdda_g vss sel3 rst bot3 cdac_switch wsw=0.42
-xsw2 vdda_g vss sel2 rst bot2 cdac_switch wsw=0.42
-xsw1 vdda_g vss sel1 rst bot1 cdac_switch wsw=0.42
-xsw0 vdda_g vss sel0 rst bot0 cdac_switch wsw=0.42
-xsw_step vdda_g vss off_hi rst bot_step cdac_switch wsw=16.3
+* A group's bottom plate is held at vss while it is selected or reset, and floats otherwise.
+* The logic drives each gate with its select ORed with the reset.
+xmn_sw9 bot9 plate_on9 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ width follows the bit weight
+xmn_sw8 bot8 plate_on8 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn_sw7 bot7 plate_on7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_sw6 bot6 plate_on6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw5 bot5 plate_on5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw4 bot4 plate_on4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw3 bot3 plate_on3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw2 bot2 plate_on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw1 bot1 plate_on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw0 bot0 plate_on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sw_step bot_step step_on vss vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 ad=1.1774 as=1.1774 pd=8.7 ps=8.7
 
 * RESET
 * dac_top is released about 5 ns after the plates. A plate switch that opens
@@ -50,7 +52,7 @@ xmp_dly2 rst_late rst_b vdda_g vdda_g sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xmn_rst top rst_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: its own charge lands on dac_top
 
 * WIRING
-cwire_top top vss 60f $ wire estimate, dac_top across the array to the share switch
+cwire_top top vss 20f $ wire estimate, share switch beside the array; the straps over the array couple to the plates below and count with the units
 cwire_bot9 bot9 vss 25.6f $ bottom-plate wire estimates, 0.1 fF a unit
 cwire_bot8 bot8 vss 12.8f
 cwire_bot7 bot7 vss 6.4f
@@ -63,14 +65,3 @@ cwire_bot1 bot1 vss 0.1f
 cwire_bot0 bot0 vss 0.1f
 cwire_step bot_step vss 31f
 .ends cdac
-
-.subckt cdac_switch vdda_g vss sel rst bot wsw=0.42
-* A group's bottom plate goes to vss while it is selected or reset, and floats otherwise.
-xmp_nor_a nor_a sel vdda_g vdda_g sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp_nor_b nor rst nor_a vdda_g sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_nor_a nor sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_nor_b nor rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_inv gate nor vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp_inv gate nor vdda_g vdda_g sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmn_sw bot gate vss vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ width follows the bit weight
-.ends cdac_switch

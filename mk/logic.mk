@@ -27,10 +27,10 @@ build/cosim/logic_cosim.so: build/cosim/logic_cosim.v $(LOGIC_RTL) $(LOGIC_CELL_
 	  logic_cosim.v > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-build/cosim/sky130_fd_sc_hd_cells.spice: scripts/netlist_to_spice.py
+build/cosim/sky130_fd_sc_hd_cells.spice: scripts/netlist_to_spice.py mk/logic.mk
 	mkdir -p build/cosim
 	python3 scripts/netlist_to_spice.py cells --kit $(LOGIC_KIT_SPICE) -o $@ \
-	  sky130_fd_sc_hd__buf_2
+	  sky130_fd_sc_hd__buf_1
 
 # GATE VIEW
 gates: build/gates/ammdiodethermal_logic.spice

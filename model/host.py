@@ -2,8 +2,8 @@
 
 # Datasheet constants, fitted to the seven-point sweep of the typical schematic
 STEP_LSB = 620  # C_off step, 310 units against the half-unit LSB
-OFFSET_LSB = 376.0  # low window start: C_off and the dac_top parasitics
-LSB_PER_CA = 1.1204e-4  # X/(1-X) per code
+OFFSET_LSB = 329.2  # low window start: C_off and the dac_top parasitics
+LSB_PER_CA = 1.1332e-4  # X/(1-X) per code
 ALPHA = 11.7  # linearisation constant of mu = a X / (a X + 1)
 TRIM_POINTS_C = (0.0, 100.0)
 FULL_SCALE = 1023

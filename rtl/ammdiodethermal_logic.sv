@@ -9,8 +9,8 @@ module ammdiodethermal_logic (
   output logic       run_b,
   output logic       share,
   output logic       dac_rst,
-  output logic       off_hi,
-  output logic [9:0] sel,
+  output logic       step_on,
+  output logic [9:0] plate_on,
   output logic       cmp_en,
   output logic       cmp_latch,
   output logic [9:0] code,
@@ -18,8 +18,8 @@ module ammdiodethermal_logic (
   output logic       valid
 );
 
-  logic       gclk, rst_n, done, range_raw;
-  logic [9:0] code_raw;
+  logic       gclk, rst_n, done, range_raw, off_hi;
+  logic [9:0] code_raw, sel;
 
   power_ctl power (
     .clk,
@@ -46,6 +46,8 @@ module ammdiodethermal_logic (
     .dac_rst,
     .off_hi,
     .sel,
+    .plate_on,
+    .step_on,
     .cmp_en,
     .cmp_latch,
     .code  (code_raw),

@@ -11,6 +11,8 @@ module sar_ctrl (
   output logic       dac_rst,
   output logic       off_hi,
   output logic [9:0] sel,
+  output logic [9:0] plate_on,  // group's bottom plate held at vss: selected or reset
+  output logic       step_on,   // the same for the C_off step
   output logic       cmp_en,
   output logic       cmp_latch,
   output logic [9:0] code,
@@ -160,6 +162,12 @@ module sar_ctrl (
       {run_a, run_b} <= '0;
     else
       {run_a, run_b} <= {run_a_next, run_b_next};
+
+  // DAC PLATES
+  // The reset holds every plate as well as dac_top, so each plate switch takes
+  // the OR of its select and the reset.
+  assign plate_on = sel | {10{dac_rst}};
+  assign step_on  = off_hi | dac_rst;
 
   // BOTH EDGES
   dual_edge_reg #(.IDLE(1'b1)) dac_rst_reg (.clk, .rst_n, .d_rise(dac_rst_rise), .d_fall(dac_rst_fall), .q(dac_rst));

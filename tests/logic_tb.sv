@@ -15,9 +15,9 @@ module logic_tb;
   logic       clk = 1'b0;
   logic       pd;                  // unknown until the sequence asserts it at time zero
   logic       q   = 1'b0;
-  wire        pre_a, run_a, pre_b, run_b, share, dac_rst, off_hi, cmp_en, cmp_latch;
+  wire        pre_a, run_a, pre_b, run_b, share, dac_rst, step_on, cmp_en, cmp_latch;
   wire        range, valid;
-  wire  [9:0] sel, code;
+  wire  [9:0] plate_on, code;
 
   ammdiodethermal_logic dut (.*);
 
@@ -27,11 +27,12 @@ module logic_tb;
   end
 
   // COMPARATOR MODEL
-  // x_true is X/(1-X) in LSBs. The trial code sits at code + 1000 with off_hi
-  // and at code + 300 without, and q = 1 keeps the trial bit.
+  // x_true is X/(1-X) in LSBs. The trial code sits at code + 1000 with the
+  // C_off step and at code + 300 without, and q = 1 keeps the trial bit. The
+  // DAC reset is low at every latch, so the plates show the trial code.
   real x_true = 0.0;
 
-  always @(posedge cmp_latch) q <= #5 (x_true > sel + (off_hi ? 1000.0 : 300.0));
+  always @(posedge cmp_latch) q <= #5 (x_true > plate_on + (step_on ? 1000.0 : 300.0));
 
   // TEST CASES
   localparam int CASES = 11;
@@ -63,7 +64,7 @@ module logic_tb;
 
   // EXPECTED CONTROLS
   // Levels at edge n of a conversion, written from the edge table as ranges.
-  wire [18:0] controls = {pre_a, run_a, pre_b, run_b, share, dac_rst, off_hi, sel, cmp_en, cmp_latch};
+  wire [18:0] controls = {pre_a, run_a, pre_b, run_b, share, dac_rst, step_on, plate_on, cmp_en, cmp_latch};
 
   function automatic logic [18:0] expected_controls(int n, real x);
     int         bit_index, half;
@@ -93,7 +94,8 @@ module logic_tb;
       decided   = 10'(expected_code(x));
       trial     = ((decided >> (bit_index + 1)) << (bit_index + 1)) | (10'd1 << bit_index);
     end
-    return {e_pre_a, e_run_a, e_pre_b, e_run_b, e_share, e_dac_rst, e_off_hi, trial, e_cmp_en, e_latch};
+    return {e_pre_a, e_run_a, e_pre_b, e_run_b, e_share, e_dac_rst, e_off_hi | e_dac_rst, trial | {10{e_dac_rst}},
+            e_cmp_en, e_latch};
   endfunction
 
   // EDGE MONITOR
@@ -108,6 +110,7 @@ module logic_tb;
   int          t1_errors;
   int          polarity_errors = 0;
   logic [18:0] rise_moves = '0, fall_moves = '0;   // controls seen changing on each polarity
+  logic [18:0] moves;
   bit          result_edge = 0;
   int          checked_results = 0;
 
@@ -175,10 +178,14 @@ module logic_tb;
         if (cmp_latch && !previous_controls[0] && ((controls ^ previous_controls) & ~19'b1) != 0)
           latch_errors++;
 
+        // The plates follow dac_rst on its edges, so those moves are its own.
+        moves = controls ^ previous_controls;
+        if (moves[13])
+          moves &= ~19'h01ffc;
         if (clk)
-          rise_moves |= controls ^ previous_controls;
+          rise_moves |= moves;
         else
-          fall_moves |= controls ^ previous_controls;
+          fall_moves |= moves;
 
         if (!dac_rst && previous_controls[13] && !(n == 4 || (n >= 22 && (n - 22) % 8 == 4)))
           release_errors++;
@@ -221,7 +228,7 @@ module logic_tb;
 
   // IDLE STATE
   task automatic check_idle(input string when);
-    check({pre_a, run_a, pre_b, run_b, share, dac_rst, off_hi, sel, cmp_en, cmp_latch} === 19'b0000010_0000000000_00
+    check(controls === 19'b0000011_1111111111_00
           && code === 10'd0 && range === 1'b0 && valid === 1'b0,
           $sformatf("outputs not idle %s: controls %b code %0d range %b valid %b", when, controls, code, range, valid));
   endtask
