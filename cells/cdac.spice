@@ -1,8 +1,8 @@
 .subckt cdac vdda_g vss top plate_on9 plate_on8 plate_on7 plate_on6 plate_on5 plate_on4 plate_on3 plate_on2 plate_on1 plate_on0 step_on rst
 * Every capacitor is the 1.1 um unit of the sensing cores, so the code keeps its
-* ratio to C_A over the cap corners. The unselected groups float on dac_top, and
-* their switches scale with the bit weight so that the floating parasitic is a
-* near-constant share of each group and stays a gain error.
+* ratio to C_A over the cap corners. The unselected groups float on dac_top through
+* their bottom-plate parasitics, which are held small so that the window start
+* moves little between the cap corners.
 
 * BINARY GROUPS
 xc9 top bot9 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=256 mult=256 $ 512 LSB
@@ -26,18 +26,21 @@ xcstep top bot_step sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=310 mult=310 $ step
 
 * GROUP SWITCHES
 * A group's bottom plate is held at vss while it is selected or reset, and floats otherwise.
-* The logic drives each gate with its select ORed with the reset.
-xmn_sw9 bot9 plate_on9 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ width follows the bit weight
-xmn_sw8 bot8 plate_on8 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmn_sw7 bot7 plate_on7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_sw6 bot6 plate_on6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The logic drives each gate with its select ORed with the reset. An unselected group still
+* couples dac_top to vss through its switch junction, so from bit 6 up the switch width
+* follows the weight and the junction stays a fixed share of the group. Below bit 6 the
+* switches are at the minimum width and their junctions give the DAC about 1 LSB of DNL.
+xmn_sw9 bot9 plate_on9 vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.9232 as=2.9232 pd=20.74 ps=20.74 $ junction near 1% of the group, settles the plate in a few ns
+xmn_sw8 bot8 plate_on8 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xmn_sw7 bot7 plate_on7 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmn_sw6 bot6 plate_on6 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ first scaled switch
 xmn_sw5 bot5 plate_on5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw4 bot4 plate_on4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw3 bot3 plate_on3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw2 bot2 plate_on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw1 bot1 plate_on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw0 bot0 plate_on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_sw_step bot_step step_on vss vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 ad=1.1774 as=1.1774 pd=8.7 ps=8.7
+xmn_sw_step bot_step step_on vss vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 ad=1.1774 as=1.1774 pd=8.7 ps=8.7 $ one group, sized for settling only
 
 * RESET
 * dac_top is released about 5 ns after the plates. A plate switch that opens
