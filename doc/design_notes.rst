@@ -113,3 +113,82 @@ gear and 20 ns steps the counter instead gains edges at tt and ff_hot (first val
 race in the dual-edge registers of sar_ctrl is suspected. The wake bench needs a check of the
 sequence (one rise of valid, eleven comparisons, 40 us from the range latch to the bit 0 latch)
 before its figure can be trusted.
+
+Share switch at the cold corner
+-------------------------------
+
+The review traced the 2.70 C of ``sweep`` at ss_cold to the share transmission gate, which
+was still settling at the latch. We did not repeat its bisection by device class. The new
+``share`` bench closes the switch at h6 with the real comparator on cap_a and cap_b, reads
+cap_a at the latch instant (h7) and subtracts the settled value, extrapolated back over the
+slow leakage drift. With the gate of standard-Vt devices (nfet 1/0.15, pfet 2/0.15) it left
+24.8 uV at ss_cold in one of five mismatch samples (code 512, low window), with a time
+constant near 100 ns at a 0.72 V common mode. At ss, 1.62 V, -40 C both devices have about
+0.1 V of overdrive there.
+
+The switch is now an nfet_01v8_lvt of 1/0.15 and a pfet_01v8_lvt of 4/0.35 (the shortest
+low-Vt PMOS in the kit). ``share`` with five mismatch samples leaves at most 1.2 uV at
+ss_cold, 0.8 uV at tt and 0.5 uV at ff_hot. The row ``share_residual`` holds it under
+20 uV (a quarter LSB) at every corner with its samples.
+
+Window start over the cap corners
+---------------------------------
+
+Non-unit capacitance on dac_top (wiring, switch junctions and the bottom-plate parasitics
+of the floating groups) does not follow the MIM corner, so the low window start moves
+between corners. With the comparator's input pair on cap_a the start was 352, 370 and
+380 LSB at ss_cold, tt and ff_hot (``share``), a spread of 28 LSB. Two changes bring it
+to 10.4 LSB (319.7, 330.0 and 329.7):
+
+- The plate switches of bits 9 to 6 scale from 1.26 um instead of 0.84 um at bit 5
+  (bit 9 is 10.1 um, was 13.4 um), and the C_off step's switch is 4.1 um (was 16.3 um).
+  Each plate only has to settle within the share phase, which even the minimum switch
+  does in a few nanoseconds.
+- The dac_top wire estimate is 20 fF (was 60 fF). With the share switch placed beside
+  the DAC, the remaining wire is short, and the top-plate straps over the array couple
+  mainly to the bottom plates below them, which scale with the units.
+
+Narrower plate switches trade window spread for DNL, because a minimum switch's junction
+is a fixed charge whatever the group's weight. A harness of 21 codes at tt on the same
+netlist (codes 0 to 4, each side of every carry, and 1023) gave an INL of 0.70 LSB and a
+DNL of 1.02 LSB for this sizing. Switches scaled 4 times smaller gave a spread of 9.4 LSB
+but 0.9 LSB of INL, and 2 times larger ones 13.9 LSB with 0.63 LSB. The series LSB is
+0.3 LSB light because its midpoint and bottom junctions still couple it to vss while it is
+unselected, and that shortfall shows at every carry.
+
+The row ``share_window`` holds the window start in one 15 LSB band at every corner.
+A 7.5 LSB offset in X/(1-X) costs about 0.09 C at -40 C after the trim.
+
+Floating plates at 125 C
+------------------------
+
+The plates of unselected groups float while the share switch is closed. ``share`` at
+ff_hot compares the drift of the shared node at code 992 (bits 0 to 4 floating) with
+that at code 1023, and finds 3.3 to 4.8 uV over the 0.5 us share phase with five
+mismatch samples, a tenth of an LSB at 125 C. The minimum switches were kept. The row
+``plate_leak`` holds it under 11 uV at ff_hot.
+
+Block benches with their real loads
+-----------------------------------
+
+``core`` and ``share`` loaded the cores with 128 MIM units in place of the comparator and
+fed the rail from an ideal 1 nF capacitor. Both now run from the header and carry the
+comparator on cap_a and cap_b, with the top level's wire estimates. ``core`` at ff_hot
+then shows cap_a falling 68 uV over the 8 us after core A stops while core B decays. The
+comparator's common-source node follows the lower input while the preamp is off, and its
+gate-to-source capacitance carries core B's decay into cap_a.
+
+CPU time of a co-simulated conversion
+-------------------------------------
+
+One co-simulated conversion took 42 to 53 s of CPU, most of it in loading transistor
+models. The 31 kit buffers of the co-simulated view and the NOR and inverter of each DAC
+plate switch held two thirds of the transistors. Three changes bring a conversion at tt
+to 18.7 s (``sweep``, figure ``cpu_s``), and ss_cold and ff_hot to 20.7 and 19.2 s:
+
+- The logic drives each plate switch with its select ORed with the DAC reset
+  (``plate_on`` and ``step_on``), so the DAC has no gates of its own.
+- The control buffers of the co-simulated view are buf_1, and the host pins are driven
+  by the bridge, because the conversion benches only read them. The gate view keeps its
+  output stage.
+- pd is released at 1 us instead of 2 us.
