@@ -21,7 +21,7 @@ xc0b mid0 bot0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 mult=1
 xmn_mid0 mid0 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gives the midpoint a DC path and a known charge
 
 * OFFSET CAPACITANCE
-xcoff top vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=123 mult=123 $ low window starts near 400 codes of X/(1-X) with the dac_top parasitics
+xcoff top vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=123 mult=123 $ low window starts near 330 LSB of X/(1-X) with the dac_top parasitics
 xcstep top bot_step sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=310 mult=310 $ step of 620 LSB: 400 codes overlap between windows
 
 * GROUP SWITCHES
