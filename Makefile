@@ -8,11 +8,12 @@ PYTHON ?= python3
 all: convert
 
 include mk/logic.mk
+include mk/layout.mk
 
-views: cosim gates
+views: cosim gates layout
 
 # seven-point conversion at the typical corner
-convert: cosim
+convert: cosim layout
 	signoff sim $(CONFIG) sweep --corner tt --samples 0
 
 test: views

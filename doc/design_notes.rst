@@ -113,3 +113,53 @@ gear and 20 ns steps the counter instead gains edges at tt and ff_hot (first val
 race in the dual-edge registers of sar_ctrl is suspected. The wake bench needs a check of the
 sequence (one rise of valid, eleven comparisons, 40 us from the range latch to the bit 0 latch)
 before its figure can be trusted.
+
+Bus vias below the buses in the first drawn pair
+------------------------------------------------
+
+The first drawing of the sensing cores placed the via2 fields that land the cores' cap routes
+relative to the bottom edge of each bus instead of its span, so they sat under the gap between
+the buses. KLayout flagged m3.2 and Magic met3.2 (spacing under 0.3 um) at both diodes' emitter
+routes. The fields now sit inside the bus they land on, and later the buses moved to met2.
+
+Coupling between the cores in the unit array
+--------------------------------------------
+
+In the first clean drawing the met4 stripes of A and B columns ran side by side, 1.54 um apart,
+and the two buses ran next to each other on met3. Magic extracted 429 fF from cap_a to cap_b,
+against 1.2 pF from each to vss. While cap_b holds V_B, core A is precharged, decayed and shared
+again for every bit, so that capacitance moves V_B by about 2.7% of the swing of cap_a.
+
+A grounded met4 line in every gap between columns cut the coupling to 54 fF. ``hold`` at tt on
+the extracted pair still read 357 uV, against 117 uV with the 54 fF removed from the netlist and
+125 uV on the schematic. The rest came from the buses side by side (about 20 fF) and from the B
+stripes crossing the cap_a bus (about 22 fF). The buses now run on met2 between grounded met2
+lines, under the bottom-plate plane, which is extended over them, and every stripe ends at the
+same height and drops to its bus through a hole in the plane. Magic extracts 5.4 fF from cap_a
+to cap_b, and ``hold`` at tt on the extracted pair reads 140 uV.
+
+The grounded lines add about 1 pF of wiring to each core. cap_a and cap_b now carry 2.31 pF to
+vss besides their units, about 0.56 fF for each unit, and this part does not follow the kit's
+cap corners. A DAC drawn from the same unit cell, stripe and grounded lines included, keeps its
+ratio to C_S. Against the schematic DAC the extracted pair shifts the ratio.
+
+Grounded lines shorted to a stripe
+----------------------------------
+
+The grounded met4 lines first got a via3 to the plane in every row gap, including the gap above
+the last active row, where each stripe turns into the gap beside it. Signoff's LVS reported the
+ports vss and cap_a (and cap_b) shorted. The lines now stop below the turn.
+
+Extraction time with the grounded lines
+---------------------------------------
+
+With a via3 in every row gap, 8,255 of them, Magic took 39 s to extract the pair instead of
+about 3 s. Each grounded line now has a via3 every 16 rows, and the flat extraction of
+``make layout`` takes 6 s. Signoff's LVS of the pair takes 5 s.
+
+Guard vias past the bus ends
+----------------------------
+
+The via2s that join the grounded met2 lines to the plane were placed at every eighth column,
+the right dummy column included, which lies past the end of the lines. KLayout flagged via2.4_a
+and Magic via2.4a. The last column is now left out.

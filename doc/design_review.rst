@@ -89,8 +89,10 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
    * - 13
      - About 9,000 MIM units in the drawn pair may make extraction slow.
      - minor
-     - Extraction time is to be measured when the pair is first drawn.
-     - layout (not built yet, listed in ``signoff/pending``)
+     - Measured on the drawn pair (8,580 units with the dummies): Magic's flat extraction in
+       ``make layout`` takes 6 s, signoff's DRC 7 s and its LVS 5 s. Grounded lines with a via3
+       in every row gap had made the extraction take 39 s, so they have one every 16 rows.
+     - ``make layout``; ``signoff run signoff/sense_pair.toml``
    * - 14
      - With the DAC reset released at h2, the open share switch holds the whole rail against a
        floating dac_top, 8 to 15 codes at 125 C.
@@ -127,3 +129,13 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        code at the result edge, and both hold through the next conversion.
      - RTL self-check; ``sweep`` prints ``result_changes`` (code and range 3 us after valid against
        8 us later, every temperature)
+   * - 28
+     - Each core's C_S extracted as 4,096 separate units makes every conversion on the extracted
+       pair much slower, and CI cannot stay within its CPU time.
+     - serious
+     - ``make layout`` merges the units of Magic's flat netlist between the same two nets into one
+       ``m=N mult=N`` instance, and the models configuration simulates that netlist through its
+       ``extracted`` key. One ``hold`` run at tt takes 47 s of CPU with the merged pair, 128 s
+       with 8,580 separate units and 39 s on the schematic, and the droop is 140 uV in both
+       extracted runs.
+     - ``tests/test_merge_units.py``; ``hold`` at tt on the extracted pair
