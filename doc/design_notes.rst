@@ -163,3 +163,18 @@ Guard vias past the bus ends
 The via2s that join the grounded met2 lines to the plane were placed at every eighth column,
 the right dummy column included, which lies past the end of the lines. KLayout flagged via2.4_a
 and Magic via2.4a. The last column is now left out.
+
+Conversion with the extracted pair
+----------------------------------
+
+``sweep`` at tt with the extracted pair in place of the schematic misses the conversion row at
+3.58 LSB, against 2.61 LSB on the schematic in the same run of the models configuration. The
+2.31 pF of wiring on each core is not part of any unit, so C_A grows by about 16% against the
+schematic DAC. The fitted slope rises from 8903 to 10499 codes for a unit of X/(1-X), every code
+moves up by 88 to 134 codes, 75 C moves into the high window, and the trimmed error at -40 C
+goes from +0.30 C to -1.10 C (worst 1.10 C, against 0.63 C on the schematic). The LSB at -40 C
+falls from 0.281 C to 0.252 C.
+
+This is still open. Either the DAC and C_off are drawn from the same unit cell as the pair, with
+its stripe and grounded lines, or C_off and the host's constants are set again for the extracted
+C_A.
