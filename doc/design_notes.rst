@@ -257,3 +257,63 @@ falls from 0.281 C to 0.252 C.
 This is still open. Either the DAC and C_off are drawn from the same unit cell as the pair, with
 its stripe and grounded lines, or C_off and the host's constants are set again for the extracted
 C_A.
+
+Wiring capacitance of the unit array
+------------------------------------
+
+The previous drawing carried 2.31 pF from each of cap_a and cap_b to vss that belonged to no unit,
+18% of C_S. It came from the met4 stripes over the bottom-plate plane, the grounded met4 line in
+every gap between columns and the met2 buses under the plane. The MIM units move by -23% and +29%
+between the cap corners while this wiring does not, so it turns into a gain and offset error of
+the code that changes with the corner.
+
+The array is now drawn in rows, and the extracted pair carries 1.171 pF on each core to vss and
+0.1 fF between the cores. ``pair`` reads 0.0, 0.0 and 0.1 uV at tt, ss_cold and ff_hot. The
+changes were:
+
+- The stripes run along the rows, 0.33 um wide, with no grounded line beside them.
+- The rows form four blocks, A B B A. A dummy row parts every two blocks, and its grounded line is
+  the only shield. Each core has exactly four rows next to a dummy row, ring rows included.
+- The buses left the plane. The rows of A leave on the left and those of B on the right, to met4
+  bars outside the plane that mirror each other.
+
+We aimed at 0.4 pF, and the drawing stays far above it because of how Magic extracts the units.
+The kit's rules leave the MIM layer out of the stack between met3 and met4, so a met4 stripe over
+a unit counts as if it ran over the bare plane. Small arrays gave, for each unit:
+
+======================================================  ===========  ====================
+structure                                               Magic (aF)   MIM as a shield (aF)
+======================================================  ===========  ====================
+met4 landing pad of 0.33 um alone, over the plane       81
+stripe over the plane, rows at 1.94 um                  257          169
+stripe over one met3 bar per row, rows at 2.58 um       204          120
+======================================================  ===========  ====================
+
+The last column comes from a copy of the kit's technology file with the MIM plane ordered
+between met3 and met4, and was used for this comparison only. Gaps in the plane between units
+need 1.2 um between bottom plates (capm.2b), hence the 2.58 um rows. The whole pair drawn that
+way, with a slotted plane, extracts 0.933 pF on each core at 50,244 um2 and is clean in DRC and
+LVS, against 1.171 pF at 39,251 um2 for the 1.94 um rows, which we kept. In Magic's model the
+landing pad and the stripe over the unit's own bottom plate leave a floor of about 200 aF under
+every unit, 0.8 pF for a core.
+
+``sweep`` at tt on the same schematic blocks, with each extracted pair and with two copies of this
+drawing's netlist in which part of the wiring on cap_a and cap_b was moved to vdda_g:
+
+=============================================  ===========  ==============  =============
+pair                                           conversion   trimmed error   code at -40 C
+=============================================  ===========  ==============  =============
+schematic                                      1.70 LSB     0.38 C          169
+this drawing, array wiring moved to vdda_g     1.95 LSB     0.38 C          169
+this drawing, 0.4 pF left on each core         1.74 LSB     0.31 C          184
+slotted plane, 0.933 pF                        2.83 LSB     1.25 C          203
+this drawing, 1.171 pF                         3.40 LSB     1.28 C          211
+previous drawing, 2.31 pF                      2.31 LSB     1.58 C          255
+=============================================  ===========  ==============  =============
+
+The codes move by about 37 for each picofarad on the cores, so the extracted pair differs from
+the schematic through this wiring alone. From 0.933 pF up, the worst trimmed error sits at -40 C,
+and 75 C leaves the low window (code 779 on the schematic) for the high one, so the conversion
+figure then depends on the join of the two windows more than on the wiring. The row stays open
+until the DAC shares the unit cell of the pair, its stripe included, or C_off and the host's
+constants are set for the extracted C_A.

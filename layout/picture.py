@@ -26,7 +26,7 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 
-# The cores sit in the middle of the top edge, above the buses.
+# The cores sit in the middle of the top edge, above the runs to the bars.
 whole = view.active_cellview().cell.dbbox()
 centre = whole.center().x
 view.zoom_fit()

@@ -29,7 +29,7 @@ CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
-TEXT = {MET1: (68, 5), MET2: (69, 5)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET4: (71, 5)}
 
 # cut: (size, space, enclosure below, enclosure above), enclosures taken on every side
 CUTS = {
@@ -45,26 +45,29 @@ ABOVE = {MCON: MET1, VIA1: MET2, VIA2: MET3, VIA3: MET4}
 # UNIT CAPACITOR ARRAY
 UNIT = 1.1  # cap_mim_m3_1 w = l = 1.1
 PITCH = 1.94  # capm.2a spacing of 0.84
-COLUMNS = 128  # active columns, A B B A repeated
-ROWS = 64
-STRIPE = 0.4
+COLUMNS = 128
+BLOCK = 16  # active rows of one block
+BLOCKS = "abba"  # bottom to top, a dummy row between blocks
+STRIPE = 0.33  # via3 with its met4 enclosure
+MARGIN = 1.0  # bottom-plate plane beyond the dummy ring
+TIE = 0.32  # via3 centre from the capm edge, off the unit
 
-# ABOVE THE ARRAY, in um from the top edge of the last row
-STRIPE_END = 6.3
-BUS_A = 3.1  # centre of the cap_a bus and of the vias that land on it
-BUS_B = 5.5
-GUARDS = ((1.6, 2.2), (4.0, 4.6), (6.4, 7.0))
-PLANE_TOP = 7.4
-BAND = 8.5  # bottom of the diodes and cores
+# CORE BARS, in um outside the array
+BAR = 3.0  # from the side edges
+RUN = 4.0  # from the top edge
+BAND = 8.5  # bottom of the diodes and cores, from the top edge
 
 # TRANSISTORS
 SD = 0.29  # licon 0.17 with 0.06 to the gate and to the diffusion edge
 GATE_STRIP = (0.25, 0.58)  # poly contact strip, from the diffusion edge
 
 
-def column_kinds(count):
-    """Core of each active column, A B B A repeated: both cores share one centroid."""
-    return ["a" if k % 4 in (0, 3) else "b" for k in range(count)]
+def row_kinds():
+    """Core of each row from the bottom, dummy rows included: both cores share one centroid."""
+    kinds = ["dummy"]
+    for core in BLOCKS:
+        kinds += [core] * BLOCK + ["dummy"]
+    return kinds
 
 
 def snap(value):
@@ -306,6 +309,13 @@ def draw_diode(draw, x, y, used, mirrored=False):
     draw.rect(MET1, side(0.2), y + 2.84, side(2.0), y + 3.86)
 
 
+def stack(draw, x, y):
+    """met2 to met4 at one point, with a met3 pad that meets the minimum area."""
+    draw.via_at(VIA2, x, y)
+    draw.via_at(VIA3, x, y)
+    draw.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
 # TOP LEVEL
 def build(path):
     library = gdstk.Library("sense_pair", unit=1e-6, precision=1e-9)
@@ -316,69 +326,51 @@ def build(path):
     diode = pnp_cell(library)
 
     # ARRAY
-    columns, rows = COLUMNS + 2, ROWS + 2
+    kinds = row_kinds()
+    columns, rows = COLUMNS + 2, len(kinds)
     right = (columns - 1) * PITCH + UNIT
     top_edge = (rows - 1) * PITCH + UNIT
     centre = right / 2
-    kinds = ["dummy"] + column_kinds(COLUMNS) + ["dummy"]
     middle = UNIT / 2
-    last = (rows - 2) * PITCH
-    end = top_edge + STRIPE_END
-    holes = []
-    for i, kind in enumerate(kinds):
-        x = i * PITCH
-        for j in range(rows):
-            y = j * PITCH
+    gap = UNIT + (PITCH - UNIT) / 2
+    half = STRIPE / 2
+    bars = {"a": -BAR, "b": right + BAR}
+    for j, kind in enumerate(kinds):
+        y = j * PITCH
+        level = y + middle
+        for i in range(columns):
+            x = i * PITCH
             draw.rect(CAPM, x, y, x + UNIT, y + UNIT)
-            draw.rect(VIA3, x + middle - 0.1, y + middle - 0.1, x + middle + 0.1, y + middle + 0.1)
-            if kind != "dummy" and j in (0, rows - 1):
-                tie = -0.32 if j == 0 else UNIT + 0.32
-                draw.rect(VIA3, x + middle - 0.1, y + tie - 0.1, x + middle + 0.1, y + tie + 0.1)
-                draw.rect(MET4, x + middle - 0.165, y + min(middle, tie) - 0.165, x + middle + 0.165,
-                          end if j else y + middle + 0.165)
+            draw.rect(VIA3, x + middle - 0.1, level - 0.1, x + middle + 0.1, level + 0.1)
+
+        # A dummy row is one grounded line, tied to the plane between its units.
         if kind == "dummy":
-            draw.rect(VIA3, x + middle - 0.1, -0.42, x + middle + 0.1, -0.22)
-            draw.rect(VIA3, x + middle - 0.1, top_edge + 0.22, x + middle + 0.1, top_edge + 0.42)
-            draw.rect(MET4, x + middle - 0.2, -0.485, x + middle + 0.2, top_edge + 0.485)
+            draw.rect(MET4, middle - half, level - half, right - middle + half, level + half)
+            for i in range(0, columns - 1, 8):
+                x = i * PITCH + gap
+                draw.rect(VIA3, x - 0.1, level - 0.1, x + 0.1, level + 0.1)
             continue
 
-        # The top row is dummy, so the stripe leaves the column through the gap on its right.
-        gap = x + UNIT + (PITCH - UNIT) / 2
-        jog = last + UNIT + 0.42
-        draw.rect(MET4, x + middle - STRIPE / 2, PITCH + middle - 0.165, x + middle + STRIPE / 2, jog + STRIPE / 2)
-        draw.rect(MET4, x + middle - STRIPE / 2, jog - STRIPE / 2, gap + STRIPE / 2, jog + STRIPE / 2)
-        draw.rect(MET4, gap - STRIPE / 2, jog - STRIPE / 2, gap + STRIPE / 2, end)
+        # The end units of an active row are dummies, tied outwards.
+        for x in (-TIE, right + TIE):
+            draw.rect(VIA3, x - 0.1, level - 0.1, x + 0.1, level + 0.1)
+        draw.rect(MET4, -TIE - half, level - half, middle + half, level + half)
+        draw.rect(MET4, right - middle - half, level - half, right + TIE + half, level + half)
 
-        # Every stripe ends at the same height, so A and B see the same ground below.
-        level = top_edge + (BUS_A if kind == "a" else BUS_B)
-        draw.cuts(VIA3, gap - 0.1, level - 0.35, gap + 0.1, level + 0.35)
-        draw.cuts(VIA2, gap - 0.1, level - 0.35, gap + 0.1, level + 0.35)
-        draw.rect(MET3, gap - 0.25, level - 0.45, gap + 0.25, level + 0.45)
-        holes.append(gdstk.rectangle((gap - 0.65, level - 0.85), (gap + 0.65, level + 0.85)))
+        # A row leaves through the gap beside its end dummy, on the side of its own bar.
+        first, last = PITCH + middle, COLUMNS * PITCH + middle
+        draw.rect(MET4, first - half, level - half, last + half, level + half)
+        side = gap if kind == "a" else right - gap
+        start = first if kind == "a" else last
+        draw.wire(MET4, STRIPE, (start, level), (side, level), (side, y + gap), (bars[kind], y + gap))
 
-    # SHIELDS
-    # A grounded met4 line in every gap between columns keeps the stripes of A and B apart.
-    for i in range(columns - 1):
-        gap = i * PITCH + UNIT + (PITCH - UNIT) / 2
-        draw.rect(MET4, gap - 0.165, -0.6, gap + 0.165, last + UNIT - 0.15 if i else top_edge + 0.6)
-        for j in range(-1, rows - 2 if i else rows, 16):
-            y = j * PITCH + UNIT + (PITCH - UNIT) / 2
-            draw.rect(VIA3, gap - 0.1, y - 0.1, gap + 0.1, y + 0.1)
+    draw.rect(MET3, -MARGIN, -MARGIN, right + MARGIN, top_edge + MARGIN)
 
-    # BUSES
-    # The bottom plates extend over both buses, which run on met2 between grounded met2 lines.
-    plane = gdstk.rectangle((-1.0, -1.0), (right + 1.0, top_edge + PLANE_TOP))
-    for shape in gdstk.boolean(plane, holes, "not", layer=MET3[0], datatype=MET3[1]):
-        top.add(shape)
-    span = (2.0, right - 1.0)
-    buses = {}
-    for name, level in (("cap_a", BUS_A), ("cap_b", BUS_B)):
-        buses[name] = draw.rect(MET2, span[0], top_edge + level - 0.5, span[1], top_edge + level + 0.5)
-    for low, high in GUARDS:
-        draw.rect(MET2, span[0], top_edge + low, span[1], top_edge + high)
-        for i in range(1, columns - 1, 8):
-            x = i * PITCH + middle
-            draw.cuts(VIA2, x - 0.1, top_edge + low + 0.2, x + 0.1, top_edge + high - 0.2)
+    # BARS
+    # Both bars span the same rows and reach the same run height, so the cores see the same wire.
+    run = top_edge + RUN
+    for x in bars.values():
+        draw.rect(MET4, x - half, PITCH + gap - half, x + half, run + half)
 
     # CORES AND DIODES
     band = top_edge + BAND
@@ -394,17 +386,16 @@ def build(path):
     draw.rect(MET1, outer[0], band + SUPPLY[0], outer[1], band + SUPPLY[1])
 
     # CORE WIRING
-    # Each core drops on met2 and crosses the guard lines on met1 to reach its own bus.
+    # The emitter and the precharge switch of each core drop on met2 to its run.
     for side, name in ((1, "cap_b"), (-1, "cap_a")):
         place = lambda point: (centre + side * (inner - centre + point[0]), band + point[1])
         pnp_x = group + (2 if side == 1 else 1) * PNP_PITCH
-        level = (buses[name][1] + buses[name][3]) / 2
-        drop = top_edge + PLANE_TOP + 0.2
-        for x, y in ((pnp_x + 3.35, band + 3.35), place(core_pins["cap"])):
-            draw.wire(MET2, 0.4, (x, y), (x, drop))
-            draw.via_at(VIA1, x, drop)
-            draw.wire(MET1, 0.4, (x, drop), (x, level))
-            draw.via_at(VIA1, x, level)
+        drops = [pnp_x + 3.35, place(core_pins["cap"])[0]]
+        for x, y in ((drops[0], band + 3.35), place(core_pins["cap"])):
+            draw.wire(MET2, 0.4, (x, y), (x, run))
+            stack(draw, x, run)
+        inner_end = max(drops) if side == -1 else min(drops)
+        draw.wire(MET4, STRIPE, (bars[name[-1]], run), (inner_end, run))
         base_x, base_y = place(core_pins["base"])
         base_end = pnp_x + (5.3 if side == 1 else 1.4)
         draw.wire(MET2, 0.32, (base_x, base_y), (base_end, base_y))
@@ -414,14 +405,14 @@ def build(path):
             draw.label(MET2, f"{port}_{name[-1]}", x, y)
 
     # GROUND
-    # The core rail drops to the top guard line, which joins the bottom plates through via2.
-    for x in (group - 1.0, group + 3 * PNP_PITCH + 7.7, centre):
-        draw.via(VIA1, x - 0.075, band + 0.225, x + 0.075, band + 0.375)
-        draw.wire(MET2, 0.4, (x, band + 0.3), (x, top_edge + GUARDS[-1][0] + 0.3))
+    # The core rail drops between the two emitters to the bottom-plate plane.
+    draw.via(VIA1, centre - 0.075, band + 0.225, centre + 0.075, band + 0.375)
+    draw.wire(MET2, 0.4, (centre, band + 0.3), (centre, top_edge + MARGIN / 2))
+    draw.via_at(VIA2, centre, top_edge + MARGIN / 2)
 
     # PORTS
-    for name, bus in buses.items():
-        draw.label(MET2, name, span[0] + 1.0, (bus[1] + bus[3]) / 2)
+    for core, x in bars.items():
+        draw.label(MET4, f"cap_{core}", x, PITCH + gap)
     draw.label(MET1, "vss", outer[0] + 0.5, band + 0.3)
     draw.label(MET1, "vdda_g", outer[0] + 0.5, band + (SUPPLY[0] + SUPPLY[1]) / 2)
 

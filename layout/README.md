@@ -9,19 +9,22 @@ is built. Nothing drawn is committed: `make layout` writes `build/layout/`.
 
 ## Floorplan
 
-- The 2 x 4096 units of C_S sit in 128 columns of 64 units, at a pitch of 1.94 um. Columns are
-  assigned A B B A, repeated, so both cores have their centroid in the middle of the array. A ring
-  of dummy units, top and bottom plates on vss, surrounds the array.
-- One met3 plane, on vss, is the bottom plate of every unit. Each column's top plates are joined by
-  a met4 stripe, which leaves the array through the gap to its right, above the top dummy row.
-- A grounded met4 line runs in every gap between columns, and the dummies' ties continue as
-  grounded lines between the stripes above the array. Without them the stripes of A and B coupled
-  cap_a to cap_b by 429 fF.
-- The buses cap_a and cap_b run on met2 between grounded met2 lines, under the bottom-plate
-  plane, which is extended over them. Every stripe ends at the same height and drops to its own bus
-  through a hole in the plane, so the stripes of A and B see the same ground.
-- The four diodes sit side by side above the buses, in the order dummy, A, B, dummy, sharing their
-  collector rings. The dummies have emitter, base and collector on vss.
+- The 2 x 4096 units of C_S sit in 64 rows of 128 units, at a pitch of 1.94 um both ways. The rows
+  form four blocks of 16, A B B A from the bottom, so both cores have their centroid in the middle
+  of the array.
+- A dummy row parts every two blocks, and a ring of dummy units surrounds the array. Dummies have
+  top and bottom plates on vss. The top plates of a dummy row are joined by a grounded met4 line
+  tied to the plane between units, which keeps the two cores apart.
+- One met3 plane, on vss, is the bottom plate of every unit. Each row's top plates are joined by a
+  met4 stripe of 0.33 um, as narrow as the via3 landing allows.
+- The rows of core A leave the array on the left and those of core B on the right, each through
+  the row gap beside its end dummy, to a met4 bar 3 um outside the plane. The bars mirror each
+  other and turn inwards 4 um above the array, so the two cores carry the same wire. The B bar
+  therefore reaches down to the first row, below its own blocks.
+- The four diodes sit side by side above the array, in the order dummy, A, B, dummy, sharing their
+  collector rings. The dummies have emitter, base and collector on vss. Each emitter and each
+  precharge switch drops on met2 to its own run. The vss rail drops between the two emitters to
+  the plane.
 - Core A's base driver, precharge inverter and T-switch sit left of the diodes and core B's are
   their mirror image on the right. The thick-oxide switch next to cap has its own n-well, 2 um from
   the thin-oxide well.
@@ -33,19 +36,25 @@ is built. Nothing drawn is committed: `make layout` writes `build/layout/`.
 | vdda_g | met1 | rail along the top of the cores |
 | vss | met1 | rail along the bottom of the cores and diodes |
 | pre_a, run_a, pre_b, run_b | met2 | top edge of each core |
-| cap_a, cap_b | met2 | left end of each bus |
+| cap_a | met4 | left bar, at the level of the first row |
+| cap_b | met4 | right bar, at the level of the first row |
 
 ## Figures
 
-Figures come from the extracted layout (Magic, capacitance only) and from `signoff run
-signoff/sense_pair.toml`.
+Figures come from the extracted layout (Magic, capacitance only, `build/layout/sense_pair.spice`)
+and from `signoff run signoff/sense_pair.toml`.
 
 | item | value |
 |---|---|
-| area | 37,117 um2 (253 um by 147 um) |
-| cap_a to vss, cap_b to vss (wiring, besides the units) | 2.311 pF, 2.310 pF |
-| cap_a to cap_b | 5.4 fF |
-| `pair` difference of the held voltages, tt, ss_cold, ff_hot | 1.2 uV, 0.8 uV, 1.9 uV (limit 20 uV) |
+| area | 39,251 um2 (258 um by 152 um) |
+| cap_a to vss, cap_b to vss (wiring, besides the units) | 1.171 pF, 1.171 pF |
+| cap_a to cap_b | 0.1 fF |
+| `pair` difference of the held voltages, tt, ss_cold, ff_hot | 0.0 uV, 0.0 uV, 0.1 uV (limit 20 uV) |
+
+Nearly all of the wiring is the row stripes. Magic gives a met4 stripe over the plane about
+257 aF for each unit it crosses (1.05 pF for 4096 units), because the kit's extraction rules do not
+treat the MIM top plate as a shield between met3 and met4. The dummy rows, bars, runs and drops
+add the rest.
 
 ## Build
 
@@ -55,6 +64,18 @@ signoff/sense_pair.toml`.
 | `make layout-png` | redraws `doc/sense_pair_layout.png` with KLayout (`picture.py`) |
 | `signoff run signoff/sense_pair.toml` | DRC, LVS, extraction, the `pair` row and the planted layout fault |
 
+Times of two runs on a shared 8-core machine:
+
+| step | time |
+|---|---|
+| `make layout` from clean (drawing, extraction of 8,970 units, merge) | 3.0 s wall |
+| signoff DRC (Magic full rules and the KLayout deck) | 5 to 9 s |
+| signoff LVS | 2 to 4 s |
+| signoff extraction | 2 to 4 s |
+| whole `signoff run signoff/sense_pair.toml` | 10 to 16 s wall, 19 to 28 s CPU |
+
 The models configuration simulates `build/layout/sense_pair.spice`, in which every group of units
-between the same two nets is one `m=N mult=N` instance. With 8,580 separate units one `hold` run at
-tt took 128 s of CPU, against 47 s merged and 39 s on the schematic.
+between the same two nets is one `m=N mult=N` instance. One `hold` run at tt (`signoff sim
+signoff/ammdiodethermal.toml hold --corner tt --samples 0`) takes 19.5 s of CPU with this pair,
+against 25.3 s with the previous drawing (2.31 pF of wiring on each core) and 15.6 s on the
+schematic.
