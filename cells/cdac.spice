@@ -54,6 +54,24 @@ xmn_dly2 rst_late rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmp_dly2 rst_late rst_b vdda_g vdda_g sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_rst top rst_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: its own charge lands on dac_top
 
+* UNIT WIRING
+* The DAC is to be drawn from the unit cell of the sensing pair, whose extraction puts
+* 1.171 pF of wiring between each core's top plates and its bottom-plate net, 0.286 fF
+* a unit. Each group carries the same share, so C_DAC/C_A keeps its ratio.
+cunit9 top bot9 73.2f $ 256 units
+cunit8 top bot8 36.6f
+cunit7 top bot7 18.3f
+cunit6 top bot6 9.15f
+cunit5 top bot5 4.58f
+cunit4 top bot4 2.29f
+cunit3 top bot3 1.14f
+cunit2 top bot2 0.572f
+cunit1 top bot1 0.286f
+cunit0a top mid0 0.286f
+cunit0b mid0 bot0 0.286f
+cunit_off top vss 35.2f $ 123 units
+cunit_step top bot_step 88.7f $ 310 units
+
 * WIRING
 cwire_top top vss 20f $ wire estimate, share switch beside the array; the straps over the array couple to the plates below and count with the units
 cwire_bot9 bot9 vss 25.6f $ bottom-plate wire estimates, 0.1 fF a unit
