@@ -113,3 +113,68 @@ gear and 20 ns steps the counter instead gains edges at tt and ff_hot (first val
 race in the dual-edge registers of sar_ctrl is suspected. The wake bench needs a check of the
 sequence (one rise of valid, eleven comparisons, 40 us from the range latch to the bit 0 latch)
 before its figure can be trusted.
+
+Enable step of the preamp
+-------------------------
+
+With the pair's n-well on vdda_g, turning the first stage on pushed about 14 fC onto each
+held input at ff, 125 C (7.7 fC at tt, 4.1 fC at ss, -40 C), most of it from the channels
+forming and the common source rising by 0.2 to 0.35 V. A co-simulated conversion at ff_hot,
+125 C showed cap_b stepping up 1.29 mV at every enable (1.45 mV at the range comparison).
+The same charge on the larger shared node left a difference of about X times the step at the
+decision, a gain error on X that grows with temperature. ``comparator`` with the new testbench
+read 228 uV (5.1 LSB) at ff_hot before the change. Pair sizes do not help. At the 240 um2 that
+the offset needs, the charge is lowest near L = 1 um (14 fC, against 15 fC at 0.5 um and 25 fC
+at 2 um).
+
+The pair's well now sits on the tail's source, one 4 kOhm poly unit below vdda_g, and steps
+down by I R (about 45 mV at tt) when the tail turns on, so the gate-to-well capacitance takes
+back most of the charge. The common source is held at vss while the preamp is off, which gives
+the step one starting state at every corner, and the bias diode and second tail sit behind the
+same units so the mirror ratios hold. The residue still moves with temperature (under by up to
+1 fC at 125 C, over by 2 to 5 fC at -40 C), but its effect on the decision scales with X, which
+is small when cold. ``comparator`` now reads 13 uV (0.30 LSB) at ff_hot, 20 uV (0.30 LSB) at tt
+and 12 uV (0.15 LSB) at ss_cold, and the conversion at ff_hot, 125 C shows cap_b stepping 18 to
+20 uV at the late bits and 151 uV at the range comparison.
+
+A triode PMOS in place of the well resistor was simulated and tracked the temperature trend no
+better, with a residue that moved steeply with its width. A dummy pair driven from replica
+followers was considered and not simulated, because it needs a bias through the whole hold,
+more than the energy budget allows.
+
+Droop of the held cap_b
+-----------------------
+
+``hold`` at ff_hot read 88 uV against 95 uV, and before the e20 enable 127 uV. Most of it was
+not leakage: the enable steps of 1.29 mV up and 1.27 mV down did not return exactly, and the
+difference built up over ten comparisons. With the small enable step ``hold`` at ff_hot reads
+2.6 uV over 40 us.
+
+Headroom of the input pair
+--------------------------
+
+The bias current follows VDD - V_SG, so the first stage's outputs are highest at ff, 1.98 V,
+125 C, where the input is lowest. At 0.35 V there, the outputs sat at 0.53 V and left the pair
+195 mV of V_SD (58 mV above 4 kT/q). The loads are now 53 kOhm with a 12 uA tail, which puts the
+outputs near 0.41 V and leaves 311 mV (174 mV above 4 kT/q). The larger tail keeps the noise
+estimate where it was (``noise``: comparator 25.5 uV at ss_cold, 26.7 uV before) although the
+first-stage gain at 0.35 V fell to 3.8 to 5.7. To keep the second stage's offset small against
+that gain, its pair grew to 20 um by 2 um, and nine mismatch samples at tt put its share of the
+input-referred offset at 0.25 mV rms against 0.71 mV from the first pair.
+
+Preamp energy
+-------------
+
+The preamp drew 13.6 uA for the whole 1 us of each enable, 0.27 nJ a conversion at tt against
+0.20 nJ in the budget. It is now switched off 24 to 41 ns after latch rises, once the StrongARM
+has decided (1.7 to 5.7 ns) and the SR latch holds q, and ``comparator`` reads 0.19 nJ at tt
+with the larger first stage. The lvt tails leaked 0.2 uA at ff_hot with their gates at vdda_g,
+so hvt switches now open their drains while the preamp is off.
+
+Sampling switches of the comparator testbench
+---------------------------------------------
+
+The testbench first sampled its held inputs through the tgate cell. At ss, 1.62 V, -40 C and
+0.80 V input that gate has little overdrive and did not set 5 uV steps within 2.4 us, so
+``comparator`` printed 44 uV of resolution from steps that had not settled. The testbench's own
+sampling gates are now wide lvt devices, and it reads 5.0 uV there.

@@ -127,3 +127,31 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        code at the result edge, and both hold through the next conversion.
      - RTL self-check; ``sweep`` prints ``result_changes`` (code and range 3 us after valid against
        8 us later, every temperature)
+   * - 20
+     - The preamp's enable steps cap_b by 1.28 mV at ff, 125 C (1.41 mV at the range comparison)
+       and puts the same charge on the larger shared node, a difference of 100 to 200 uV at the
+       decision that moves with code and temperature.
+     - serious
+     - The input pair's n-well sits on the tail's source, 4 kOhm below vdda_g, so it steps down
+       when the tail turns on and takes back the charge of the forming channels. The common
+       source is held at vss while the preamp is off. The step on cap_b at ff, 125 C is now about
+       20 uV and the difference at the decision 0.30 LSB.
+     - ``comparator`` at every corner (row on ``enable_step_lsb``, at most 0.5 LSB); ``hold`` and
+       ``sweep`` at ff_hot
+   * - 21
+     - The preamp is enabled from e6 while core B decays until e19, so only B's decay sees the
+       input pair on, and 0.16 nJ is spent.
+     - serious
+     - sar_ctrl enables the preamp at e20, after run_b falls, and the preamp now also switches
+       itself off once the StrongARM has decided, 0.19 nJ a conversion at tt.
+     - ``hold`` at ff_hot (the preamp is off 50 ns after e19); ``comparator`` at tt (row on
+       ``preamp_nj``, at most 0.20 nJ)
+   * - 22
+     - At ff_hot and a 0.37 V common mode the first stage's outputs near 0.46 V leave the lvt pair
+       0 to 70 mV of V_SD.
+     - serious
+     - First-stage loads of 53 kOhm with a 12 uA tail put the outputs near 0.41 V at ff, 1.98 V,
+       125 C, which leaves 311 mV at 0.35 V input. The larger tail keeps the noise estimate, and a
+       larger second pair keeps its offset small against the lower first-stage gain.
+     - ``comparator`` at every corner (rows on ``vsd_margin_mv``, at least 0 above 4 kT/q, and
+       ``gain1``, at least 3.5); ``noise`` at every corner
