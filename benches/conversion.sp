@@ -9,7 +9,10 @@ first conversion after power-up, co-simulated logic
 set num_threads=1
 save v(valid) v(range) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.cap_a) v(xdut.cap_b) v(xdut.share) v(xdut.cmp_latch)
-tran 20n 61u 0 50n
+* A 10 ns maximum step keeps the co-simulated edges within 0.3 ns of their clock edge.
+* With 50 ns steps run_a's edges came up to 4.3 ns late, and V_A moved by 150 uV from
+* bit to bit at 125 C.
+tran 20n 61u 0 10n
 
 * FIRST RESULT
 meas tran t_valid when v(valid)=0.8 rise=1
@@ -30,9 +33,14 @@ meas tran code1 find v(code1) at=60.9u
 meas tran code0 find v(code0) at=60.9u
 
 * SAMPLED VOLTAGES
-* Both are read in bit 0, V_A as its share switch closes and V_B at its latch.
-meas tran v_a find v(xdut.cap_a) when v(xdut.share)=0.8 rise=11
-meas tran v_b find v(xdut.cap_b) when v(xdut.cmp_latch)=0.8 rise=11
+* Both are read in bit 0, 20 ns before its share switch closes, with the preamp still
+* off. Read on the share edge itself, cap_a takes in part of the sharing step between
+* two time points. At the latch cap_b also carries the preamp's enable step, which the
+* comparator sees on both inputs and which is no part of V_B.
+meas tran t_share when v(xdut.share)=0.8 rise=11
+let t_sampled = t_share - 20n
+meas tran v_a find v(xdut.cap_a) at=$&t_sampled
+meas tran v_b find v(xdut.cap_b) at=$&t_sampled
 
 let t_valid_us = t_valid*1e6
 echo "t_valid_us = $&t_valid_us"

@@ -8,7 +8,10 @@ droop of the held cap_b with the preamp off, from core B's stop to bit 0's h5
 .control
 set num_threads=1
 save v(xdut.cap_b) v(xdut.run_b) v(xdut.run_a) v(xdut.cmp_en)
-tran 20n 54u 0 50n
+* A 10 ns maximum step keeps the co-simulated edges within 0.3 ns of their clock edge.
+* With 50 ns steps run_a's edges came up to 4.3 ns late, and V_A moved by 150 uV from
+* bit to bit at 125 C.
+tran 20n 54u 0 10n
 
 * WINDOW
 * Both ends lie where the preamp is off, so the enable kick is not read as droop.

@@ -40,7 +40,7 @@ xmn_sw3 bot3 plate_on3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xmn_sw2 bot2 plate_on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw1 bot1 plate_on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_sw0 bot0 plate_on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_sw_step bot_step step_on vss vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 ad=1.1774 as=1.1774 pd=8.7 ps=8.7 $ one group, sized for settling only
+xmn_sw_step bot_step step_on vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.15 ad=3.538 as=3.538 pd=24.98 ps=24.98 $ scaled like bit 9, so the step keeps its 620 LSB
 
 * RESET
 * dac_top is released about 5 ns after the plates. A plate switch that opens
