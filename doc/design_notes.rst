@@ -382,3 +382,22 @@ The testbench first sampled its held inputs through the tgate cell. At ss, 1.62 
 0.80 V input that gate has little overdrive and did not set 5 uV steps within 2.4 us, so
 ``comparator`` printed 44 uV of resolution from steps that had not settled. The testbench's own
 sampling gates are now wide lvt devices, and it reads 5.0 uV there.
+
+Edge timing of the co-simulated logic
+-------------------------------------
+
+With the enable step of the preamp repaired, ``sweep`` at tt still missed the conversion row
+at 3.2 LSB, with the 100 C and 125 C points off the line by -3.3 and +2.0 LSB. A conversion
+at 125 C printed V_A 20 ns before each share edge: 462.25 mV in the first five bits, then
+462.40 and 462.10 mV in turn. run_a's edges came 4.3 ns late after some clock edges, so t1
+was 995.7 or 1004.3 ns instead of 1000 ns, which at 53 uV/ns is the 150 uV seen. The late
+edges follow the analog time grid: with a 20 ns maximum step they came 1.3 ns late and with
+10 ns steps 0.3 ns, while reltol=1e-5 changed nothing. The conversion and hold decks now run
+with a 10 ns maximum step, which leaves V_A within 11 uV from bit to bit and costs about 4%
+more CPU than 50 ns steps. ``sweep`` then gives 0.65, 0.99 and 1.03 LSB at tt, ff_hot and
+ss_cold.
+
+The reference V_B was read at the bit 0 latch, where cap_b also carries the preamp's enable
+step. The comparator sees that step on both inputs, so it belongs to no X. V_A and V_B are
+now both read 20 ns before bit 0's share edge, with the preamp off. Read on the share edge
+itself, cap_a already took in part of the sharing step between two time points.
