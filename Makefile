@@ -3,7 +3,7 @@ BENCH ?= sweep
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all convert test sim signoff views clean
+.PHONY: all convert test sim signoff views crossings clean
 
 all: convert
 
@@ -28,3 +28,20 @@ signoff: views
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# The block benches once at the crossings of the specification's ranges, outside CI.
+CROSSINGS := signoff/crossings/ammdiodethermal_crossings.toml
+CROSSING_CORNERS := ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := core share comparator header hold
+
+crossings: views
+	mkdir -p build
+	rm -f build/crossings.log
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 || status=1; \
+	  done; \
+	done; \
+	grep -E '^(row|[a-z_]+ [a-z_]+:)' build/crossings.log; exit $$status
