@@ -3,9 +3,12 @@ vsup vsup 0 {vdd}
 rsup vsup VDD 0.5
 
 * PINS
+* pd falls at tpd, which every deck sets, and rises again at tsleep. The default keeps
+* the macro awake, and a deck that powers it down sets tsleep after this file.
+.param tsleep=1
 vclk clk_src 0 pulse(0 {vdd} 0.25u 1n 1n 0.499u 1u)
 rclk clk_src clk 1k
-vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
+vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0 {tsleep} 0 {tsleep+1n} {vdd})
 rpd pd_src pd 1k
 
 * HOST LOAD

@@ -113,3 +113,124 @@ gear and 20 ns steps the counter instead gains edges at tt and ff_hot (first val
 race in the dual-edge registers of sar_ctrl is suspected. The wake bench needs a check of the
 sequence (one rise of valid, eleven comparisons, 40 us from the range latch to the bit 0 latch)
 before its figure can be trusted.
+
+Gate-view accuracy
+------------------
+
+The ``cycle`` bench runs the macro with the gate view of the logic, kit cells as transistors,
+through one wake-up, the first conversion and power-down. Its figures count only when the run
+follows the edge table exactly: one rise of valid, eleven comparisons 4 us apart, valid 0.5 us
+after the bit 0 latch and 52.5 us after the first clock edge, run_b high for 8 us and run_a high
+for 1 us in each of its eleven runs.
+
+What slipped:
+
+- With reltol=1e-3, gear, KLU and a 20 ns maximum step, the first netlist (372 cells) gave its
+  first valid code 7 and 12 half-cycles late at tt and ff_hot.
+- The same setting still fails on the netlist with single-polarity registers (221 cells). At tt
+  it gave ten comparisons, some 3 us apart, seven run_a pulses and two run_b pulses.
+
+The slip is numerical. Keeping reltol=1e-3 but tightening only the truncation-error control
+(trtol=1 in place of 7) gives the exact sequence at tt, so the time step loses the state, not
+the Newton tolerance. The likely mechanism is the step across a clock edge. The kit's cell
+netlists carry no junction areas, so a flop's internal nodes hold about a femtofarad and switch
+within tens of picoseconds, and static timing at ff gave only 0.26 ns of hold slack on the first
+netlist. A step that spans the edge solves the closing master latch together with its new data,
+and the latch can settle either way.
+
+The gate view now runs at the project's own reltol=1e-4, with gear, KLU and a 10 ns maximum
+step. We checked it against runs at reltol=1e-5 (22 to 24 CPU-minutes each) at every corner:
+
+- the sequence is exact at both tolerances, and the 48 listed edges of the latch, run_a and
+  run_b agree within 0.01 ns;
+- the supply energy agrees within 0.3% and the power-down current within 2%;
+- the code agrees at tt and ss_cold and is 1 LSB higher at ff_hot.
+
+The maximum step matters for the code, not for the sequence. With 20 ns steps the sequence was
+also exact everywhere, but the code came 2 LSB below the reltol=1e-5 run at tt (425 against 427)
+and 1 LSB below at the other corners. Runs of ``cycle`` at tt with other settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Sequence
+     - Code
+     - Energy
+   * - gear, reltol=1e-3, 20 ns (221 cells)
+     - 381 s
+     - lost
+     - no figure
+     - no figure
+   * - gear, reltol=1e-3, trtol=1, 20 ns (221 cells)
+     - 758 s
+     - exact
+     - 427
+     - 0.809 nJ
+   * - gear, reltol=1e-4, 20 ns
+     - 630 s
+     - exact
+     - 425
+     - 0.783 nJ
+   * - gear, reltol=1e-4, 10 ns
+     - 713 s
+     - exact
+     - 427
+     - 0.784 nJ
+   * - trap, reltol=1e-4, 20 ns
+     - 516 s
+     - exact
+     - 428
+     - 0.787 nJ
+   * - gear, reltol=5e-5, 20 ns
+     - 813 s
+     - exact
+     - 427
+     - 0.800 nJ
+   * - gear, reltol=1e-5, 20 ns
+     - 1345 s
+     - exact
+     - 427
+     - 0.784 nJ
+
+Trap was fastest, but at ss_cold its power-down current came 56% above the reltol=1e-5 run, so
+gear stays. The co-simulated conversion at tt gives 428 with trap at reltol=1e-4 and at 1e-5.
+
+We also cut the logic. The step counter of sar_ctrl now runs two ahead of the cycle number, so in
+the bits the half-cycle pair and the bit number are its low and high bits and the falling-edge
+decode no longer goes through the incremented count and a subtraction. sar_ctrl went from 203 to
+166 cells (2272 to 1981 transistors), and the whole logic view from 221 to 184 cells. At tt and
+reltol=1e-4 with 20 ns steps, a cycle took 15.2 CPU-minutes on the 221-cell netlist and 10.5 on
+the new one.
+
+.. list-table:: ``cycle`` with the gate view at the setting now used, schematic
+   :header-rows: 1
+
+   * - Corner
+     - CPU of the gate-view run
+     - wake_us
+     - conversion_nj
+     - idd_ua
+     - code_difference
+   * - tt
+     - 665 s
+     - 52.751
+     - 0.783
+     - 0.00036
+     - 1 (427 against 428)
+   * - ss_cold
+     - 744 s
+     - 52.751
+     - 0.589
+     - 0.00024
+     - 1 (149 against 148)
+   * - ff_hot
+     - 623 s
+     - 52.751
+     - 1.366
+     - 0.0162
+     - 0 (716 + 620)
+
+Every sequence check passed at all three corners. The co-simulated conversion that the bench runs
+beside the gate view took 44 to 49 s of CPU.

@@ -58,19 +58,19 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        140 uV of gate kick.
      - serious
      - Eight half-cycles a bit. The latch fires alone on its edge.
-     - RTL self-check (``make logic-test``) checks the edge table; ``wake`` at every corner
+     - RTL self-check (``make logic-test``) checks the edge table; ``cycle`` at every corner
    * - 8
      - Power-down with the clock running costs about 60 nA in clocked cells at tt and 1.4 uA in a
        thin-oxide header at ff_hot.
      - serious
      - The clock is gated by pd ahead of every clocked cell. Low-leakage headers.
-     - ``pdown`` at ff_hot and tt
+     - ``cycle`` at ff_hot and tt
    * - 9
      - After pd rises the gated rails decay through leakage, and a held 1 at an always-on input draws
        about 10 uA for milliseconds.
      - serious
      - Rail clamps to VSS while pd is high, and isolation cells on every gated output.
-     - ``pdown``, started from a finished conversion
+     - ``cycle``, which powers down after a finished conversion
    * - 10
      - 126 co-simulated conversions may take half of CI's time.
      - minor
@@ -85,7 +85,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
      - The energy budget left out charging the gated rails at each wake.
      - minor
      - Energy is measured from pd release to the first valid code.
-     - ``energy`` at tt
+     - ``cycle`` at tt
    * - 13
      - About 9,000 MIM units in the drawn pair may make extraction slow.
      - minor
@@ -117,7 +117,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
      - Twelve lpflow_inputiso0p_1 cells leak 0.4 to 0.65 uA at 125 C.
      - minor
      - lpflow_isobufsrc_1 on every output.
-     - ``pdown`` at ff_hot
+     - ``cycle`` at ff_hot
    * - 19
      - One range output drove both the DAC and the host pin. When the next conversion starts, the
        sample phase raises it for about 10 us while code still holds the old result and valid is
@@ -127,3 +127,24 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        code at the result edge, and both hold through the next conversion.
      - RTL self-check; ``sweep`` prints ``result_changes`` (code and range 3 us after valid against
        8 us later, every temperature)
+   * - 20
+     - The gate view lost flop states at reltol=1e-3. The first valid code came 7 and 12
+       half-cycles late at tt and ff_hot, run_a stayed high 3 us and run_b 10 us at ff_hot, and the
+       wake and energy rows passed on that sequence.
+     - serious
+     - The ``cycle`` bench checks the whole sequence and prints a failing value for every figure
+       on any slip. The gate view runs at reltol=1e-4 with gear, KLU and 10 ns steps, which keeps
+       the sequence exact at every corner, with edges within 0.01 ns of a reltol=1e-5 run. The
+       re-encoded step counter cuts the logic to 184 cells, and one cycle takes 10.4 to 12.4
+       CPU-minutes.
+     - ``cycle`` at every corner (sequence checks and ``code_difference`` against the
+       co-simulated view); ``tests/test_cycle.py``
+   * - 21
+     - A conversion of 101 half-cycles made back-to-back conversions start on opposite clock
+       edges, so every control needed a register on both edges.
+     - serious
+     - 102 half-cycles with the preamp enabled at e20, the range latch at e21 and bit 9 from e22.
+       The first code comes 52.75 us after pd falls, and only the DAC reset and the latch use both
+       edges.
+     - RTL self-check of the edge table, on the RTL and the gate netlist; ``cycle`` checks valid
+       52.5 us after the first clock edge at every corner

@@ -20,18 +20,20 @@ module sar_ctrl (
 
   // A conversion is 102 half-cycles. Even edges (e0, e2, ...) are falling
   // edges of clk, because the reset synchroniser releases on a rising edge,
-  // and odd edges are rising ones. The cycle counter moves on falling edges,
-  // so cycle c spans e2c and e2c+1.
-  localparam logic [5:0] CYCLE_IDLE  = 6'd63;  // wraps to cycle 0 on the first falling edge
-  localparam logic [5:0] CYCLE_LAST  = 6'd50;  // e100 and e101 (bit 0 h6, h7)
-  localparam logic [5:0] CYCLE_BIT9  = 6'd11;  // e22, bit 9 h0
+  // and odd edges are rising ones. The step counter moves on falling edges.
+  // Step s spans e2s-4 and e2s-3, two ahead of the cycle number, so that in
+  // the bits the half-cycle pair and the bit come straight from its low and
+  // high bits and no edge needs an adder to decode.
+  localparam logic [5:0] STEP_IDLE   = 6'd0;   // after reset, the next falling edge is e0
+  localparam logic [5:0] STEP_FIRST  = 6'd2;   // e0 and e1
+  localparam logic [5:0] STEP_BIT9   = 6'd12;  // e20 and e21, before bit 9 h0
+  localparam logic [5:0] STEP_LAST   = 6'd52;  // e100 and e101 (bit 0 h6, h7)
   localparam logic [9:0] RANGE_TRIAL = 10'd207;
 
-  logic [5:0] cycle, cycle_next;
-  logic [5:0] fall_step, rise_step;
-  logic [3:0] bit_index;
-  logic [1:0] fall_phase, rise_phase;
-  logic       in_bits_fall, in_bits_rise, counting;
+  logic [5:0] step;
+  logic [3:0] group;
+  logic [1:0] phase;
+  logic       result_edge, start_edge;
 
   logic       pre_a_next, pre_b_next, share_next, cmp_en_next, off_hi_next, range_next, done_next;
   logic [9:0] sel_next, code_next;
@@ -39,18 +41,12 @@ module sar_ctrl (
   logic       dac_rst_fall, dac_rst_rise, latch_fall, latch_rise;
 
   // EDGE DECODE
-  // Falling edges look at the cycle they start, rising edges at the cycle
-  // that the falling edge before them started.
-  assign cycle_next   = (cycle == CYCLE_LAST || cycle == CYCLE_IDLE) ? 6'd0 : cycle + 6'd1;
-  assign in_bits_fall = cycle_next >= CYCLE_BIT9;
-  assign fall_step    = cycle_next - CYCLE_BIT9;
-  assign fall_phase   = fall_step[1:0];      // h0, h2, h4, h6
-  assign bit_index    = 4'd9 - 4'(fall_step[5:2]);
-
-  assign counting     = cycle <= CYCLE_LAST;
-  assign in_bits_rise = counting && cycle >= CYCLE_BIT9;
-  assign rise_step    = cycle - CYCLE_BIT9;
-  assign rise_phase   = rise_step[1:0];      // h1, h3, h5, h7
+  // A falling edge acts on the step that it ends, and a rising edge on the
+  // step that the falling edge before it started.
+  assign result_edge = step == STEP_LAST;
+  assign start_edge  = result_edge || step == STEP_IDLE;
+  assign group       = step[5:2];  // at h0, 12 less the bit
+  assign phase       = step[1:0];
 
   // FALLING-EDGE CONTROLS
   always_comb begin
@@ -66,7 +62,7 @@ module sar_ctrl (
     dac_rst_fall = dac_rst;
     latch_fall   = cmp_latch;
 
-    if (cycle_next == 6'd0) begin
+    if (start_edge) begin
       pre_a_next   = 1'b1;
       pre_b_next   = 1'b1;
       share_next   = 1'b0;
@@ -77,29 +73,32 @@ module sar_ctrl (
       latch_fall   = 1'b0;
 
       // Result edge, shared with the next e0
-      if (cycle == CYCLE_LAST) begin
+      if (result_edge) begin
         code_next  = {sel[9:1], q};
         range_next = off_hi;
         done_next  = 1'b1;
       end
-    end else if (!in_bits_fall) begin
-      case (cycle_next)
-        6'd1:  begin pre_a_next = 1'b0; pre_b_next = 1'b0; end  // e2
-        6'd2:  dac_rst_fall = 1'b0;                             // e4
-        6'd3:  share_next = 1'b1;                               // e6
-        6'd10: cmp_en_next = 1'b1;                              // e20, after core B has stopped
+    end else if (step < STEP_BIT9) begin
+      case (step)
+        6'd2:  begin pre_a_next = 1'b0; pre_b_next = 1'b0; end  // e2
+        6'd3:  dac_rst_fall = 1'b0;                             // e4
+        6'd4:  share_next = 1'b1;                               // e6
+        6'd11: cmp_en_next = 1'b1;                              // e20, after core B has stopped
         default: ;
       endcase
     end else begin
-      case (fall_phase)
+      case (phase)
         2'd0: begin
-          if (bit_index == 4'd9) begin
+          if (group == 4'd3) begin
             off_hi_next = q;
             sel_next    = '0;
-          end else begin
-            sel_next[bit_index + 4'd1] = q;
           end
-          sel_next[bit_index] = 1'b1;
+          for (int i = 0; i < 10; i++) begin
+            if (group == 4'(12 - i))
+              sel_next[i] = 1'b1;
+            if (group == 4'(13 - i) && i > 0)
+              sel_next[i] = q;
+          end
           share_next  = 1'b0;
           cmp_en_next = 1'b0;
           latch_fall  = 1'b0;
@@ -122,20 +121,20 @@ module sar_ctrl (
     dac_rst_rise = dac_rst;
     latch_rise   = cmp_latch;
 
-    if (counting && !in_bits_rise) begin
-      case (cycle)
-        6'd1:  begin run_a_next = 1'b1; run_b_next = 1'b1; end  // e3
-        6'd2:  run_a_next = 1'b0;                               // e5, t1
-        6'd9:  run_b_next = 1'b0;                               // e19, t2 = 8 t1
-        6'd10: latch_rise = 1'b1;                               // e21, range comparison
-        default: ;
+    if (step > STEP_BIT9 && step <= STEP_LAST) begin
+      case (phase)
+        2'd1: dac_rst_rise = 1'b1;              // h1
+        2'd2: run_a_next = 1'b1;                // h3
+        2'd3: run_a_next = 1'b0;                // h5
+        default: latch_rise = 1'b1;             // h7
       endcase
-    end else if (in_bits_rise) begin
-      case (rise_phase)
-        2'd0: dac_rst_rise = 1'b1;
-        2'd1: run_a_next = 1'b1;
-        2'd2: run_a_next = 1'b0;
-        default: latch_rise = 1'b1;
+    end else begin
+      case (step)
+        6'd3:  begin run_a_next = 1'b1; run_b_next = 1'b1; end  // e3
+        6'd4:  run_a_next = 1'b0;                               // e5, t1
+        6'd11: run_b_next = 1'b0;                               // e19, t2 = 8 t1
+        6'd12: latch_rise = 1'b1;                               // e21, range comparison
+        default: ;
       endcase
     end
   end
@@ -143,12 +142,12 @@ module sar_ctrl (
   // FALLING-EDGE REGISTERS
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      cycle                                  <= CYCLE_IDLE;
+      step                                   <= STEP_IDLE;
       {pre_a, pre_b, share, cmp_en, off_hi}  <= '0;
       sel                                    <= '0;
       {code, range, done}                    <= '0;
     end else begin
-      cycle                                  <= cycle_next;
+      step                                   <= start_edge ? STEP_FIRST : step + 6'd1;
       {pre_a, pre_b, share, cmp_en, off_hi}  <= {pre_a_next, pre_b_next, share_next, cmp_en_next, off_hi_next};
       sel                                    <= sel_next;
       {code, range, done}                    <= {code_next, range_next, done_next};

@@ -56,7 +56,7 @@ def run_bench_on(tmp_path, old, new):
 
 
 def test_bench_catches_a_short_t2(tmp_path):
-    output = run_bench_on(tmp_path, "6'd9:  run_b_next", "6'd8:  run_b_next")
+    output = run_bench_on(tmp_path, "6'd11: run_b_next", "6'd10: run_b_next")
     _, failed = closing_line(output)
     assert failed > 0
     assert "t2 7000.0 ns" in output

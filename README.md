@@ -22,7 +22,7 @@ at 0 and 100 C. A PMOS header and rail clamps take the macro to zero current in 
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), with the co-simulated RTL
-for the conversion benches and the synthesised kit cells for wake, energy and power-down. The
+for the conversion benches and the synthesised kit cells for the `cycle` bench. The
 columns tt, ss_cold and ff_hot of the rows that `signoff run` judges come from the CI run of
 `signoff run signoff/ammdiodethermal.toml`. The figures marked with a star come from
 `signoff sim signoff/ammdiodethermal.toml BENCH --corner CORNER` runs made during design at
@@ -36,23 +36,27 @@ corners where no row asks for the bench.
 | inaccuracy with 5 mismatch samples at the corner | 2.0 C | 0.61 C | 2.70 C * | 0.50 C * | `sweep` | open |
 | LSB at -40 C | under 0.3 C | 0.278 C | 0.285 C | 0.270 C | `sweep` | met |
 | supply sensitivity at 27 C | 0.5 C | 0.18 C | 0.19 C * | 0.00 C * | `supply` | met |
-| wake-up to first valid code | under 60 us | 55.8 us | 52.3 us | 58.3 us | `wake` | met by signoff, but the sequence gains edges at tt and ff_hot |
-| energy per conversion | 1.2 nJ | 1.18 nJ | | | `energy` | met |
-| power-down current | 1 uA | 0.36 nA | | not measured | `pdown` | open |
+| wake-up to first valid code | under 60 us | 52.75 us | 52.75 us | 52.75 us | `cycle` | met, with the sequence exact |
+| energy per conversion | 1.2 nJ | 0.78 nJ | 0.59 nJ * | 1.37 nJ * | `cycle` | met |
+| power-down current | 1 uA | 0.36 nA * | 0.24 nA * | 16 nA | `cycle` | met |
+| power-down current at 27 C (stretch) | 50 nA | 0.36 nA | | | `cycle` | met |
+| gate-view code against the co-simulated code | 2 LSB | 1 LSB | 1 LSB | 0 LSB | `cycle` | met |
 | temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.171 C | 0.194 C | 0.126 C | `noise` | met |
 | droop of the held cap_b | 95 uV | 71 uV * | 59 uV * | 127 uV | `hold` | open |
 | code and range stable after valid | 0 changes | 0 | 0 | 0 | `sweep` | met |
 | model against transistors, logic bench, flow | | | | | | not built |
 
-The wake-up spreads from 52.3 us at ss_cold to 58.3 us at ff_hot, where the logic alone takes
-52.2 us. The sequence seems to restart at tt and ff_hot, and the cause is still open. The pdown
-bench raises pd at 61 us, before the first valid code at ff_hot, so it measured nothing there.
+The `cycle` figures come from `signoff sim` runs at each corner, not yet from a CI run. The bench
+releases pd at 1 us, raises it again 0.25 us after the first valid code and averages the supply
+current over three clock periods from 2 us later. It counts a figure only when the gate view
+follows the edge table exactly, and it did at all three corners with reltol=1e-4, gear and a
+10 ns maximum step.
 
 Only `SIGNOFF PASS` from the project's sign-off tool is a sign-off, and the macro is not signed off
 yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`
 with its reason. The table above is copied from the runs it names. A co-simulated conversion of
-about 62 us takes 53 s of CPU time at tt (`sweep`, figure `cpu_s`), and one gate-view conversion
-takes about 23 minutes and 2.9 GB. A whole CI run took 25 minutes on 8 cores (1468 s, the last run on a clean clone).
+about 62 us takes 53 s of CPU time at tt (`sweep`, figure `cpu_s`), and one gate-view `cycle` run
+takes 10.4 to 12.4 CPU-minutes and 1.6 GB (`cycle`, figure `cpu_s`). A whole CI run took 25 minutes on 8 cores (1468 s, the last run on a clean clone).
 
 ## Build and test
 
