@@ -89,9 +89,10 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
    * - 13
      - About 9,000 MIM units in the drawn pair may make extraction slow.
      - minor
-     - Measured on the drawn pair (8,580 units with the dummies): Magic's flat extraction in
-       ``make layout`` takes 6 s, signoff's DRC 7 s and its LVS 5 s. Grounded lines with a via3
-       in every row gap had made the extraction take 39 s, so they have one every 16 rows.
+     - Measured on the drawn pair (8,970 units with the dummies): ``make layout`` takes 3 s with
+       Magic's flat extraction, signoff's DRC 5 to 9 s, its LVS 2 to 4 s and its extraction 2 to
+       4 s. An earlier drawing with a via3 in every row gap of its grounded lines took 39 s to
+       extract.
      - ``make layout``; ``signoff run signoff/sense_pair.toml``
    * - 14
      - With the DAC reset released at h2, the open share switch holds the whole rail against a
@@ -129,7 +130,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        code at the result edge, and both hold through the next conversion.
      - RTL self-check; ``sweep`` prints ``result_changes`` (code and range 3 us after valid against
        8 us later, every temperature)
-   * - 28
+   * - 20
      - Each core's C_S extracted as 4,096 separate units makes every conversion on the extracted
        pair much slower, and CI cannot stay within its CPU time.
      - serious
@@ -140,7 +141,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        extracted runs.
      - ``tests/test_merge_units.py``; ``hold`` at tt on the extracted pair
 
-   * - 20
+   * - 21
      - The preamp's enable steps cap_b by 1.28 mV at ff, 125 C (1.41 mV at the range comparison)
        and puts the same charge on the larger shared node, a difference of 100 to 200 uV at the
        decision that moves with code and temperature.
@@ -151,7 +152,8 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        20 uV and the difference at the decision 0.30 LSB.
      - ``comparator`` at every corner (row on ``enable_step_lsb``, at most 0.5 LSB); ``hold`` and
        ``sweep`` at ff_hot
-   * - 21
+
+   * - 22
      - The preamp is enabled from e6 while core B decays until e19, so only B's decay sees the
        input pair on, and 0.16 nJ is spent.
      - serious
@@ -159,7 +161,8 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        itself off once the StrongARM has decided, 0.19 nJ a conversion at tt.
      - ``hold`` at ff_hot (the preamp is off 50 ns after e19); ``comparator`` at tt (row on
        ``preamp_nj``, at most 0.20 nJ)
-   * - 22
+
+   * - 23
      - At ff_hot and a 0.37 V common mode the first stage's outputs near 0.46 V leave the lvt pair
        0 to 70 mV of V_SD.
      - serious
@@ -169,7 +172,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
      - ``comparator`` at every corner (rows on ``vsd_margin_mv``, at least 0 above 4 kT/q, and
        ``gain1``, at least 3.5); ``noise`` at every corner
 
-   * - 20
+   * - 24
      - The gate view lost flop states at reltol=1e-3. The first valid code came 7 and 12
        half-cycles late at tt and ff_hot, run_a stayed high 3 us and run_b 10 us at ff_hot, and the
        wake and energy rows passed on that sequence.
@@ -181,7 +184,8 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        CPU-minutes.
      - ``cycle`` at every corner (sequence checks and ``code_difference`` against the
        co-simulated view); ``tests/test_cycle.py``
-   * - 21
+
+   * - 25
      - A conversion of 101 half-cycles made back-to-back conversions start on opposite clock
        edges, so every control needed a register on both edges.
      - serious
@@ -190,3 +194,50 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        edges.
      - RTL self-check of the edge table, on the RTL and the gate netlist; ``cycle`` checks valid
        52.5 us after the first clock edge at every corner
+   * - 26
+     - Non-unit capacitance on dac_top moves the low window with the cap corner: 377 LSB at tt and
+       425 at ff_hot in the first landing, and the host maps codes with fixed constants.
+     - serious
+     - Plate switches scaled from 1.26 um at bit 6, the C_off step's switch scaled like bit 9, a
+       dac_top wire estimate of 20 fF, and the DAC groups carry the drawn pair's unit wiring so
+       C_DAC/C_A keeps its ratio. The window still spreads 34 LSB over the corners (listed in
+       ``signoff/pending``); the trimmed error it leaves is inside the inaccuracy row.
+     - ``share`` prints ``window_lsb`` and ``step_codes`` at every corner (row ``share_window``);
+       ``sweep`` at every corner with mismatch (``error_c``)
+   * - 27
+     - The share transmission gate settles too slowly at ss, 1.62 V, -40 C with threshold
+       mismatch, so the comparator decides on an unsettled cap_a and the code moves with the
+       charge shared.
+     - serious
+     - Low-Vt devices (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 4/0.35). The residual at the latch
+       instant is at most 1.2 uV with five mismatch samples at every corner, against 24.8 uV
+       with the standard-Vt gate.
+     - ``share`` at every corner with 5 mismatch samples (row ``share_residual``, at most 20 uV);
+       planted fault ``share_switch_standard_vt``
+   * - 28
+     - The 0.42 um switches of the small DAC groups may leak from floating plates at ff, 125 C.
+     - minor
+     - Checked and kept: the shared node moves 3.1 to 4.8 uV over the 0.5 us share phase from the
+       floating plates of bits 0 to 4, a tenth of an LSB at 125 C.
+     - ``share`` at ff_hot (row ``plate_leak``, at most 11 uV)
+   * - 29
+     - ``core`` and ``share`` loaded the cores with 128 MIM units in place of the comparator and
+       fed the rail from an ideal capacitor.
+     - minor
+     - Both benches run from the header with the comparator on cap_a and cap_b and the top
+       level's wire estimates.
+     - ``core``, ``share``
+   * - 30
+     - ``conversion`` missed at ff_hot (3.68 LSB) and ``hold`` at ff_hot (127 uV).
+     - serious
+     - Closed by the repairs above and by a 10 ns maximum step in the conversion decks, which
+       keeps the co-simulated edges on time. ``sweep`` gives 0.65, 1.03 and 0.99 LSB at tt,
+       ss_cold and ff_hot, and ``hold`` 1.1 uV at ff_hot.
+     - ``sweep`` and ``hold``
+   * - 31
+     - The power-down current was never measured at ff_hot, because ``pdown`` raised pd before the
+       first valid code there.
+     - serious
+     - ``cycle`` raises pd 0.25 us after the first valid code at every corner and fails every
+       figure if the sequence slipped.
+     - ``cycle`` at ff_hot (row ``powerdown_current``)
