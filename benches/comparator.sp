@@ -101,6 +101,7 @@ let worst_tail = 10
 let worst_current = 0
 let worst_idle = 0
 let worst_charge = 0
+let worst_after = 0
 let worst_kickback = 0
 let worst_core_step = 0
 let step_p = 1
@@ -341,14 +342,24 @@ foreach common $level_corner 0.35 0.8
   end
 
 * tail headroom, current while on and off, charge of one bit
+* The preamp turns off on the latch edge, so 50 ns later the supply must be near its idle current.
   let tail = 0
-  let current = -1
+  let current = 1
   let idle = -1
+  let after = -1
   let charge = 1
   meas tran tail find tail_vds at=7.49u
   meas tran current avg i(vsupply) from=7u to=7.45u
   meas tran idle avg i(vsupply) from=5u to=6.5u
+  meas tran after avg i(vsupply) from=7.55u to=7.65u
   meas tran charge integ i(vsupply) from=4u to=8u
+  if current > -1n
+    let worst_after = 1
+  else
+    if after/current > worst_after
+      let worst_after = after/current
+    end
+  end
   if tail < worst_tail
     let worst_tail = tail
   end
@@ -374,6 +385,9 @@ end
 * PREAMP ENERGY
 * Eleven comparisons a conversion, and the preamp off for the 10 us sample phase.
 let energy = (11*worst_charge + worst_idle*10u)*supply
+if worst_after > 0.1
+  let energy = 1
+end
 
 echo "resolve_uv = $&worst_resolve"
 let value = worst_delay*1e9
@@ -386,6 +400,8 @@ let value = worst_idle*1e9
 echo "i_off_na = $&value"
 let value = energy*1e9
 echo "preamp_nj = $&value"
+let value = worst_after*100
+echo "after_latch_pct = $&value"
 let value = worst_kickback*1e6
 echo "kickback_uv = $&value"
 let value = worst_core_step*1e6

@@ -331,15 +331,16 @@ read 228 uV (5.1 LSB) at ff_hot before the change. Pair sizes do not help. At th
 the offset needs, the charge is lowest near L = 1 um (14 fC, against 15 fC at 0.5 um and 25 fC
 at 2 um).
 
-The pair's well now sits on the tail's source, one 4 kOhm poly unit below vdda_g, and steps
-down by I R (about 45 mV at tt) when the tail turns on, so the gate-to-well capacitance takes
-back most of the charge. The common source is held at vss while the preamp is off, which gives
-the step one starting state at every corner, and the bias diode and second tail sit behind the
-same units so the mirror ratios hold. The residue still moves with temperature (under by up to
-1 fC at 125 C, over by 2 to 5 fC at -40 C), but its effect on the decision scales with X, which
-is small when cold. ``comparator`` now reads 13 uV (0.30 LSB) at ff_hot, 20 uV (0.30 LSB) at tt
-and 12 uV (0.15 LSB) at ss_cold, and the conversion at ff_hot, 125 C shows cap_b stepping 18 to
-20 uV at the late bits and 151 uV at the range comparison.
+The pair's well was moved to the tail's source, one 4 kOhm poly unit below vdda_g, so that it
+steps down by I R (about 45 mV at tt) when the tail turns on and the gate-to-well capacitance
+takes back most of the charge. The common source is held at vss while the preamp is off, which
+gives the step one starting state at every corner, and the bias diode and second tail sat behind
+the same units so the mirror ratios held. The residue still moved with temperature (under by up
+to 1 fC at 125 C, over by 2 to 5 fC at -40 C), but its effect on the decision scales with X,
+which is small when cold. ``comparator`` then read 13 uV (0.30 LSB) at ff_hot, 20 uV (0.30 LSB)
+at tt and 12 uV (0.15 LSB) at ss_cold, and the conversion at ff_hot, 125 C showed cap_b stepping
+18 to 20 uV at the late bits and 151 uV at the range comparison. The step missed at low supply,
+and the well network changed again (see "Enable step at low supply and 125 C").
 
 A triode PMOS in place of the well resistor was simulated and tracked the temperature trend no
 better, with a residue that moved steeply with its width. A dummy pair driven from replica
@@ -370,10 +371,11 @@ Preamp energy
 -------------
 
 The preamp drew 13.6 uA for the whole 1 us of each enable, 0.27 nJ a conversion at tt against
-0.20 nJ in the budget. It is now switched off 24 to 41 ns after latch rises, once the StrongARM
-has decided (1.7 to 5.7 ns) and the SR latch holds q, and ``comparator`` reads 0.19 nJ at tt
-with the larger first stage. The lvt tails leaked 0.2 uA at ff_hot with their gates at vdda_g,
-so hvt switches now open their drains while the preamp is off.
+0.20 nJ in the budget. It was then switched off 24 to 41 ns after latch rises, once the
+StrongARM had decided (1.7 to 5.7 ns) and the SR latch held q, and ``comparator`` read 0.19 nJ
+at tt with the larger first stage. It now turns off on the latch edge itself (see "Comparator
+cost in a conversion"). The lvt tails leaked 0.2 uA at ff_hot with their gates at vdda_g, so hvt
+switches open their drains while the preamp is off.
 
 Sampling switches of the comparator testbench
 ---------------------------------------------
@@ -401,3 +403,121 @@ The reference V_B was read at the bit 0 latch, where cap_b also carries the prea
 step. The comparator sees that step on both inputs, so it belongs to no X. V_A and V_B are
 now both read 20 ns before bit 0's share edge, with the preamp off. Read on the share edge
 itself, cap_a already took in part of the sharing step between two time points.
+
+Enable step at low supply and 125 C
+-----------------------------------
+
+The block benches at the crossings of the specification's ranges (``make crossings``) held every
+row but one. ``comparator`` at ff_hot_low (ff, 1.62 V, 125 C, res and cap low) read an enable
+step of 0.684 LSB against 0.5, with cap_b stepping up 194 uV at each enable against 65 uV at
+ff_hot.
+
+The well step was the tail current times one poly unit, and the bias current follows
+VDD - V_SG, so the step fell from 61 mV at 1.98 V to 47 mV at 1.62 V. The charge it has to take
+back does not fall in proportion. In a testbench of the comparator alone on two held
+capacitors, with an ideal bias current, the step on a core at ff, 125 C was the same at 1.62 V
+and 1.98 V (184 and 192 uV at 2 uA of bias), so the supply acts only through the current. A fit
+of that testbench over bias currents of 1 to 3 uA and two well resistors at each corner splits
+the charge pushed onto a held input into:
+
+- 7 to 9 fC that does not depend on the current, mostly the common source rising from vss to
+  V_in + V_SG through the pair's overlap capacitance,
+- 2 to 9 fC for each uA of bias current (channel charge and the rising drains), larger when hot,
+- against 0.41 to 0.46 fC taken back for each mV of well step.
+
+A step in proportion to the current can cancel both parts at one supply only.
+
+The well now hangs from vdda_g through a standard-Vt PMOS in triode (11/0.5, gate on vss) in
+series with a 1.8 kOhm poly resistor. The triode's resistance falls with VDD - V_TP while the
+bias current rises with VDD - V_SG, so its part of the step stays at 21 to 22 mV at ff, 125 C
+for both supplies (15 mV at tt, 11 mV at ss_cold), and the poly part follows the current. The
+bias diode and both tails share the well as their source, which keeps the mirror ratios without
+the nine degeneration resistors. Sharing it cost the tails the output resistance that their own
+degeneration gave them, and at ss_cold the first stage then ran 4 to 8% below its former
+current, with the tail near the edge of saturation at the high common modes. The bias resistor
+went from 650 to 600 kOhm to restore it.
+
+``comparator`` before and after, per corner (the step on cap_b at the conversion load, and
+the row's figure):
+
+==============  ====================  ===================  ================  ===============
+corner          cap_b step, before    cap_b step, after    LSB, before       LSB, after
+==============  ====================  ===================  ================  ===============
+tt              -227 uV               -265 uV              0.265             0.311
+ss_cold         -102 uV               -158 uV              0.059             0.094
+ff_hot          +65 uV                +51 uV               0.263             0.218
+ss_hot          +52 uV                +1 uV                0.187             0.015
+ff_hot_low      +194 uV               +41 uV               0.684             0.159
+ff_cold         -468 uV               -464 uV              0.291             0.289
+ss_cold_rc_low  -112 uV               -333 uV              0.070             0.206
+ff_hot_rc_high  -60 uV                +20 uV               0.190             0.088
+==============  ====================  ===================  ================  ===============
+
+What is left is a trend with temperature. The step is over-compensated at 27 C and -40 C and
+under-compensated at 125 C, and tt now has the largest figure. The other figures of the same
+runs:
+
+==========================================  ======================  ==================
+figure (bench, corner)                      before                  after
+==========================================  ======================  ==================
+resolve_uv, worst of eight corners          14.35 (ff_hot_low)      5.37 (ff_hot_low)
+gain1, lowest (comparator)                  3.74 (ss_cold_rc_low)   3.82 (ss_cold_rc_low)
+vsd_margin_mv, lowest (comparator)          151 (ff_hot_rc_high)    105 (ff_hot_rc_high)
+preamp_nj (comparator, tt)                  0.187                   0.172
+t_noise_c (noise, ss_cold / tt / ff_hot)    0.188 / 0.166 / 0.121   0.188 / 0.164 / 0.120
+droop_uv (hold, ff_hot)                     1.1                     2.9
+==========================================  ======================  ==================
+
+Tried in the same testbench and dropped:
+
+- A MIM from each input to the enable node, for the part of the charge that does not depend on
+  the current. Its charge follows VDD as well, and the spread between ff_hot and ff_hot_low
+  grew from 0.46 to 0.68 LSB.
+- The triode PMOS alone, standard-Vt or low-Vt. It over-corrects the supply and spreads with the
+  res corner, 0.9 LSB and more.
+- A p+ diffusion resistor for its larger temperature coefficient. The transient stopped on a
+  time step too small at the enable.
+
+Comparator cost in a conversion
+-------------------------------
+
+The repairs of the enable step and of the headroom took the comparator from 45 to 72 instances,
+and a co-simulated conversion became a quarter to a third slower (``hold`` at ss_cold with each
+cell). Two parts cost the most:
+
+- The self-timed shut-off (a 200 kOhm and 0.2 pF delay with three inverters) turned the preamp
+  off 24 to 41 ns after the latch. That was a second burst of short time steps in every bit,
+  after the StrongARM's own.
+- Nine degeneration resistors and the gates of the delay, each evaluated at every iteration.
+
+The preamp now runs while en is high and latch is low (a NAND of en and latchb, and one
+inverter for amp_on), so it turns off on the latch edge. The StrongARM decides from the second
+stage's outputs, which decay with their 60 ns pole, and q follows within 2 to 6 ns.
+``comparator`` still resolves 5.4 uV or better at every corner. At h0, en and latch fall on the same clock
+edge. latchb rises one inverter later, when en is already low, and amp_off dipped by at most
+12 mV in the testbench of the comparator alone at the three corners and the five crossings.
+The comparator testbench checks the shut-off: the supply current 50 to 150 ns after the latch
+must stay under a tenth of the on current, or ``preamp_nj`` prints a failing value. It reads
+1.6% at tt, 3.2% with the former RC delay, and 106% with a preamp that never turns off.
+
+The shared well source replaced the degeneration chains, and q is now the set node of the SR
+latch, without an output inverter. The cell has 54 instances, 44 of them MOSFETs (51 before).
+
+One conversion (``hold`` at ss_cold) before and after:
+
+==================================================  ================  ================
+figure                                              before            after
+==================================================  ================  ================
+user CPU of ``signoff sim``, five runs in turn      27.0 to 37.0 s    24.4 to 30.5 s
+median of the five                                  29.6 s            26.4 s
+accepted time points                                14689             14086
+rejected time points                                3264              2961
+Newton iterations                                   58730             54863
+==================================================  ================  ================
+
+The CPU figures were taken on a shared machine and moved by up to 30% from run to run, so the
+time points and iterations (the same deck with ``rusage``) are the steadier measure.
+
+``sweep`` at ss_cold after the change gives a linearity of 0.55 LSB and a trimmed error of
+0.37 C (1.03 LSB and 0.51 C before), and its slowest conversion took 27.2 s of CPU (``cpu_s``)
+while other runs shared the machine.
