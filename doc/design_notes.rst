@@ -642,3 +642,33 @@ time points and iterations (the same deck with ``rusage``) are the steadier meas
 ``sweep`` at ss_cold after the change gives a linearity of 0.55 LSB and a trimmed error of
 0.37 C (1.03 LSB and 0.51 C before), and its slowest conversion took 27.2 s of CPU (``cpu_s``)
 while other runs shared the machine.
+
+Crossings of the ranges
+-----------------------
+
+The block benches ran once at five crossings outside CI (``make crossings``, configuration
+``signoff/crossings/ammdiodethermal_crossings.toml``, which holds the block rows of the main
+configuration): ss at 1.62 V and 125 C with res and cap high (ss_hot), ff at 1.62 V and
+125 C (ff_hot_low), ff at 1.98 V and -40 C (ff_cold), ss at 1.62 V and -40 C with res and cap
+low (ss_cold_rc_low), and ff at 1.98 V and 125 C with res and cap high (ff_hot_rc_high).
+
+The first run met every row but one: ``comparator_enable_step`` gave 0.68 LSB at ff_hot_low,
+because the well step was the tail current in one poly unit and fell with the supply while
+the charge it cancels did not. With the well on a triode PMOS and a shorter poly resistor
+(see "Enable step at low supply and 125 C") the second run met all 35 rows:
+
+============== =========== ========== ========== ========== ======== ======== ==========
+crossing       enable step resolution gain      headroom   residual hold     plate leak
+============== =========== ========== ========== ========== ======== ======== ==========
+ss_hot         0.015 LSB   4.1 uV     4.66       353 mV     0.5 uV   7.7 uV   0.8 uV
+ff_hot_low     0.159 LSB   5.4 uV     5.01       176 mV     0.1 uV   2.9 uV   3.1 uV
+ff_cold        0.289 LSB   4.8 uV     6.49       545 mV     0.2 uV   13.8 uV  0.1 uV
+ss_cold_rc_low 0.206 LSB   4.8 uV     3.82       777 mV     0.1 uV   4.1 uV   0.1 uV
+ff_hot_rc_high 0.088 LSB   3.7 uV     6.24       105 mV     1.0 uV   2.7 uV   2.2 uV
+============== =========== ========== ========== ========== ======== ======== ==========
+
+``core`` gave a dV of 42.5 mV at both cold crossings and 72.7 to 72.8 mV at the hot ones,
+and ``header`` woke the rails in 57 to 87 ns and discharged them in 0.29 to 0.62 us, with
+0.08 to 2.2 nA through the off headers. The low window starts at 318 to 352 LSB, following
+the cap corner as at the CI corners. The tail V_DS at ss_cold_rc_low is 152 mV, against the
+150 mV the plan allows, and the headroom margin at ff_hot_rc_high is the smallest, 105 mV.

@@ -146,13 +146,13 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        and puts the same charge on the larger shared node, a difference of 100 to 200 uV at the
        decision that moves with code and temperature.
      - serious
-     - The input pair's n-well sits on the tail's source, 4 kOhm below vdda_g, so it steps down
-       when the tail turns on and takes back the charge of the forming channels. The common
-       source is held at vss while the preamp is off. The step on cap_b at ff, 125 C is now about
-       20 uV and the difference at the decision 0.30 LSB.
-     - ``comparator`` at every corner (row on ``enable_step_lsb``, at most 0.5 LSB); ``hold`` and
-       ``sweep`` at ff_hot
-
+     - The input pair's n-well hangs below vdda_g through a triode PMOS and a 1.8 kOhm poly
+       resistor that carry the tail current, so it steps down when the tail turns on and takes
+       back the charge of the forming channels. The common source is held at vss while the
+       preamp is off. The difference at the decision is at most 0.31 LSB at the three corners
+       and 0.29 LSB at the five crossings (0.68 LSB at ff, 1.62 V, 125 C with a plain resistor).
+     - ``comparator`` at every corner (row on ``enable_step_lsb``, at most 0.5 LSB) and at the
+       crossings (``make crossings``); ``hold`` and ``sweep`` at ff_hot
    * - 22
      - The preamp is enabled from e6 while core B decays until e19, so only B's decay sees the
        input pair on, and 0.16 nJ is spent.
