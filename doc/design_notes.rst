@@ -657,15 +657,15 @@ because the well step was the tail current in one poly unit and fell with the su
 the charge it cancels did not. With the well on a triode PMOS and a shorter poly resistor
 (see "Enable step at low supply and 125 C") the second run met all 35 rows:
 
-============== =========== ========== ========== ========== ======== ======== ==========
-crossing       enable step resolution gain      headroom   residual hold     plate leak
-============== =========== ========== ========== ========== ======== ======== ==========
-ss_hot         0.015 LSB   4.1 uV     4.66       353 mV     0.5 uV   7.7 uV   0.8 uV
-ff_hot_low     0.159 LSB   5.4 uV     5.01       176 mV     0.1 uV   2.9 uV   3.1 uV
-ff_cold        0.289 LSB   4.8 uV     6.49       545 mV     0.2 uV   13.8 uV  0.1 uV
-ss_cold_rc_low 0.206 LSB   4.8 uV     3.82       777 mV     0.1 uV   4.1 uV   0.1 uV
-ff_hot_rc_high 0.088 LSB   3.7 uV     6.24       105 mV     1.0 uV   2.7 uV   2.2 uV
-============== =========== ========== ========== ========== ======== ======== ==========
+============== =========== ========== ==== ======== ======== ======= ==========
+crossing       enable step resolution gain headroom residual hold    plate leak
+============== =========== ========== ==== ======== ======== ======= ==========
+ss_hot         0.015 LSB   4.1 uV     4.66 353 mV   0.5 uV   7.7 uV  0.8 uV
+ff_hot_low     0.159 LSB   5.4 uV     5.01 176 mV   0.1 uV   2.9 uV  3.1 uV
+ff_cold        0.289 LSB   4.8 uV     6.49 545 mV   0.2 uV   13.8 uV 0.1 uV
+ss_cold_rc_low 0.206 LSB   4.8 uV     3.82 777 mV   0.1 uV   4.1 uV  0.1 uV
+ff_hot_rc_high 0.088 LSB   3.7 uV     6.24 105 mV   1.0 uV   2.7 uV  2.2 uV
+============== =========== ========== ==== ======== ======== ======= ==========
 
 ``core`` gave a dV of 42.5 mV at both cold crossings and 72.7 to 72.8 mV at the hot ones,
 and ``header`` woke the rails in 57 to 87 ns and discharged them in 0.29 to 0.62 us, with
