@@ -672,3 +672,31 @@ and ``header`` woke the rails in 57 to 87 ns and discharged them in 0.29 to 0.62
 0.08 to 2.2 nA through the off headers. The low window starts at 318 to 352 LSB, following
 the cap corner as at the CI corners. The tail V_DS at ss_cold_rc_low is 152 mV, against the
 150 mV the plan allows, and the headroom margin at ff_hot_rc_high is the smallest, 105 mV.
+
+Unit wiring in the DAC
+----------------------
+
+The drawn pair puts 1.17 pF of wiring between each core's top plates and vss, 0.29 fF a unit,
+because Magic counts the met4 over each unit against the met3 plate below it. With that on
+C_A and none on the DAC's units, the ratio C_DAC/C_A fell by about 9% and every code moved up
+(``sweep`` at tt gave 3.40 LSB and 1.28 C). The DAC is to be drawn from the same unit cell, so
+its schematic now carries the same 0.286 fF a unit between each group's plates, and on C_off
+and its step. ``sweep`` at tt then gave the codes of the schematic pair again, within 1 LSB.
+
+Window start with the repaired comparator
+-----------------------------------------
+
+After the enable-step repair, ``share`` gives a low window start of 317.1, 331.2 and 351.0 LSB
+at ss_cold, tt and ff_hot, a spread of 34 LSB, against 9 LSB just before it with the
+extracted pair. The old input pair's gate on cap_a was a fixed capacitance that balanced part
+of the fixed capacitance on dac_top, and with its well now stepping with the tail the pair
+loads cap_a less. What remains on dac_top is about 130 fF: the bottom-plate wiring of the
+floating groups (0.1 fF a unit), their switch junctions and the dac_top wire. Cutting it to
+under 50 fF would need the floating plates themselves to carry less than the wiring of a
+drawn unit, which the present DAC plan does not allow. The spread stays listed in
+``signoff/pending``. The trimmed error it leaves is within 0.62 C at every corner with
+mismatch (``sweep``).
+
+The C_off step is read in the DAC's own codes as ``step_codes``: 621.1, 622.2 and 625.9 at
+ss_cold, tt and ff_hot, against the host's 620. The step's switch is scaled like bit 9's
+(12.2 um), so that its junction is the same share of the group as in the DAC.

@@ -9,9 +9,9 @@ code to X/(1-X), computes mu = a X/(a X + 1) and T = A mu + B, with A and B from
 at 0 and 100 C. A PMOS header and rail clamps take the macro to zero current in power-down.
 
 ```
- VDD ──[header]──┬── vdda_g ──────────┬──────────────┬─────────────┐
-   pd ──►  clamps └── vddd_g ──┐      │              │             │
-                               │  [sense_core A] [sense_core B] [comparator]
+ VDD ──[header]──┬── vdda_g ──────────┬──────────────────────────┬─────────────┐
+   pd ──►  clamps └── vddd_g ──┐      │                          │             │
+                               │  [sense_pair: core A, core B]   [comparator]
  clk ──► [power_ctl] ─gclk,rst─► [sar_ctrl]  cap_a ─┬── inp        │ cap_b ── inn
    (on VDD)    ◄─code,done──┤  controls            │               ▲
  code, range, valid ◄─isolated │              [share tgate]          │
@@ -21,55 +21,82 @@ at 0 and 100 C. A PMOS header and rail clamps take the macro to zero current in 
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with the co-simulated RTL
-for the conversion benches and the synthesised kit cells for the `cycle` bench. The
-columns tt, ss_cold and ff_hot of the rows that `signoff run` judges come from the CI run of
-`signoff run signoff/ammdiodethermal.toml`. The figures marked with a star come from
-`signoff sim signoff/ammdiodethermal.toml BENCH --corner CORNER` runs made during design at
-corners where no row asks for the bench.
+The two sensing cores are drawn (`layout/`) and every bench simulates their extracted netlist,
+with the parallel MIM units merged per pair of nets. The comparator, DAC, share switch and header
+are simulated from their schematics, with junction areas and wire estimates. The conversion
+benches co-simulate the RTL, and the `cycle` bench runs the synthesised kit cells. Every figure
+below comes from the last CI run on a clean clone (`signoff run signoff/ammdiodethermal.toml`),
+which ran the circuits, benches and configurations of this commit, unless a star marks it as a
+`signoff sim` run during design.
+Rows with samples give the worst of five fixed-seed mismatch samples at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | state |
 |---|---|---|---|---|---|---|
-| conversion at typical | 2 LSB from the line | 1.80 LSB | | | `sweep` | met |
-| conversion at every corner | 2 LSB | 1.80 LSB | 1.97 LSB | 3.68 LSB | `sweep` | open |
-| inaccuracy after trim (5 mismatch samples at tt) | 2.0 C | 0.61 C | 1.19 C | 0.26 C | `sweep` | met |
-| inaccuracy with 5 mismatch samples at the corner | 2.0 C | 0.61 C | 2.70 C * | 0.50 C * | `sweep` | open |
-| LSB at -40 C | under 0.3 C | 0.278 C | 0.285 C | 0.270 C | `sweep` | met |
-| supply sensitivity at 27 C | 0.5 C | 0.18 C | 0.19 C * | 0.00 C * | `supply` | met |
-| wake-up to first valid code | under 60 us | 52.75 us | 52.75 us | 52.75 us | `cycle` | met, with the sequence exact |
-| energy per conversion | 1.2 nJ | 0.78 nJ | 0.59 nJ * | 1.37 nJ * | `cycle` | met |
-| power-down current | 1 uA | 0.36 nA * | 0.24 nA * | 16 nA | `cycle` | met |
-| power-down current at 27 C (stretch) | 50 nA | 0.36 nA | | | `cycle` | met |
-| gate-view code against the co-simulated code | 2 LSB | 1 LSB | 1 LSB | 0 LSB | `cycle` | met |
-| temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.171 C | 0.194 C | 0.126 C | `noise` | met |
-| droop of the held cap_b | 95 uV | 71 uV * | 59 uV * | 127 uV | `hold` | open |
+| conversion at typical | 2 LSB from the line | 0.74 LSB | | | `sweep` | met |
+| conversion at every corner | 2 LSB | 0.74 LSB | 0.55 LSB | 1.27 LSB | `sweep` | met |
+| inaccuracy after trim, 5 mismatch samples a corner | 2.0 C | 0.46 C | 0.62 C | 0.47 C | `sweep` | met |
+| LSB at -40 C | under 0.3 C | 0.287 C | 0.294 C | 0.279 C | `sweep` | met |
+| supply sensitivity at 27 C | 0.5 C | 0.18 C | | | `supply` | met |
+| wake-up to first valid code | under 60 us | 52.75 us | 52.75 us | 52.75 us | `cycle` | met, sequence exact |
+| energy per conversion | 1.2 nJ | 0.72 nJ | 0.56 nJ | 1.17 nJ | `cycle` | met (row at tt) |
+| power-down current | 1 uA | 0.37 nA | 0.25 nA | 16 nA | `cycle` | met (row at ff_hot) |
+| power-down current at 27 C (stretch) | 50 nA | 0.37 nA | | | `cycle` | met |
+| gate-view code against the co-simulated code | 2 LSB | 1 LSB | 0 LSB | 2 LSB | `cycle` | met |
+| temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.164 C | 0.188 C | 0.120 C | `noise` | met |
+| droop of the held cap_b, preamp off, e19 to bit 0's h5 | 95 uV | | | 2.9 uV | `hold` | met |
 | code and range stable after valid | 0 changes | 0 | 0 | 0 | `sweep` | met |
-| model against transistors, logic bench, flow | | | | | | not built |
+| share residual at the latch, 5 mismatch samples | 20 uV | 0.23 uV | 0.33 uV | 0.87 uV | `share` | met |
+| low window start in one 15 LSB band | 317.5 to 332.5 LSB | 331.2 | 317.1 | 351.0 | `share` | open |
+| floating-plate leak over the share phase | 11 uV | | | 3.1 uV | `share` | met |
+| comparator resolution | 20 uV | 5.0 uV | 4.9 uV | 5.3 uV | `comparator` | met |
+| input pair V_SD above 4 kT/q at 0.35 V | 0 mV | 482 mV | 763 mV | 134 mV | `comparator` | met |
+| first-stage gain at 0.35 V | at least 3.5 | 5.30 | 3.94 | 6.08 | `comparator` | met |
+| enable step difference at the decision | 0.5 LSB | 0.31 LSB | 0.09 LSB | 0.22 LSB | `comparator` | met |
+| preamp energy per conversion | 0.20 nJ | 0.17 nJ | | | `comparator` | met |
+| model against transistors, logic bench, reset test, flow | | | | | | not built |
 
-The `cycle` figures come from `signoff sim` runs at each corner, not yet from a CI run. The bench
-releases pd at 1 us, raises it again 0.25 us after the first valid code and averages the supply
-current over three clock periods from 2 us later. It counts a figure only when the gate view
-follows the edge table exactly, and it did at all three corners with reltol=1e-4, gear and a
-10 ns maximum step.
+The drawn pair passes its own configuration (`signoff run signoff/sense_pair.toml`, SIGNOFF PASS):
+zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match in netgen, and a
+difference of 0.0 to 0.1 uV between the two cores after the same 1 us decay (row at most 20 uV).
+Its extraction puts 1.17 pF of wiring on each core and 0.1 fF between them, and the DAC's
+schematic carries the same wiring for each unit, so C_DAC/C_A keeps its ratio.
 
-Only `SIGNOFF PASS` from the project's sign-off tool is a sign-off, and the macro is not signed off
-yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`
-with its reason. The table above is copied from the runs it names. A co-simulated conversion of
-about 62 us takes 53 s of CPU time at tt (`sweep`, figure `cpu_s`), and one gate-view `cycle` run
-takes 10.4 to 12.4 CPU-minutes and 1.6 GB (`cycle`, figure `cpu_s`). A whole CI run took 25 minutes on 8 cores (1468 s, the last run on a clean clone).
+![layout of the sensing pair](doc/sense_pair_layout.png)
+
+The block benches also ran once at five crossings of the ranges outside CI (`make crossings`),
+and every block row held there; the figures are in the design notes.
+
+Only `SIGNOFF PASS` from the project's sign-off tool is a sign-off, and the macro is not signed
+off yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`
+with its reason.
+
+### Time
+
+| item | CPU | source |
+|---|---|---|
+| one co-simulated conversion, 61 us | 23.5 to 24.4 s alone, up to 31.5 s with eight runs at once | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
+| one gate-view cycle: wake, conversion, power-down | 11.9 to 14.0 min | `cycle` (cpu_s) in CI |
+| `sweep` at one corner with its five samples (42 conversions) | about 20 min | `signoff sim` runs* |
+| `make layout`: GDS and Magic extraction of the pair | 3 s | design runs* |
+| DRC, LVS and extraction of the pair | 6 s, 2 s and 2 s wall | CI's `signoff run signoff/sense_pair.toml` |
+| whole CI (`.ci/run`) on 8 cores | 101 CPU-minutes, 21 minutes wall (1280 s) | last clean-clone run |
 
 ## Build and test
 
 The project needs the tools of the SKY130 design machine on PATH: ngspice 45 with XSPICE and
-vlnggen, Verilator, Yosys, Icarus Verilog, and the kit under `$PDK_ROOT`. It also needs
+vlnggen, Verilator, Yosys, Icarus Verilog, Magic, netgen and KLayout, the kit under `$PDK_ROOT`,
+and gdstk from PyPI for the layout script. It also needs
 `signoff`, the sign-off command installed on that machine, whose last line is the verdict. Only
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the co-simulated logic and runs the seven-point conversion at tt, printing every code, its range bit and the trimmed temperature error |
-| `make test` | builds both logic views and runs the project's tests (`pytest`) |
+| `make` | builds the co-simulated logic and the layout, and runs the seven-point conversion at tt, printing every code, its range bit and the trimmed temperature error |
+| `make test` | builds both logic views and the layout of the sensing pair, and runs the project's tests (`pytest`) |
+| `make layout` | draws the sensing pair (`build/layout/sense_pair.gds`) and writes its merged extraction |
+| `make layout-png` | redraws `doc/sense_pair_layout.png` from the GDS |
+| `make crossings` | the block benches once at the five crossings of the ranges, outside CI |
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | the whole sign-off, as CI runs it |
 
@@ -87,8 +114,8 @@ vlnggen, Verilator, Yosys, Icarus Verilog, and the kit under `$PDK_ROOT`. It als
 | range | out | 1 when the result is in the high window of C_off |
 | valid | out | rises with the first result after pd falls and stays high |
 
-The combined code is code + 620 range, and the host reads X/(1-X) = (code + 620 range + 376) 1.1204e-4.
-These constants come from the typical schematic sweep.
+The combined code is code + 620 range, and the host reads X/(1-X) = (code + 620 range + 329.3) 1.1496e-4.
+These constants come from the seven-point sweep at tt with the extracted pair (`model/host.py`).
 
 ## Layout of the repository
 
@@ -99,6 +126,7 @@ These constants come from the typical schematic sweep.
 | `benches/` | ngspice testbenches and their Python post scripts |
 | `model/` | the host arithmetic, and later the error and noise model |
 | `scripts/` | the Yosys script and the netlist converters of the logic views |
-| `signoff/` | the sign-off configuration, the locked limits and `signoff/pending` |
-| `doc/` | design review table and design notes |
+| `layout/` | the gdstk script of the sensing pair, its extraction and unit-merging scripts, and the picture script |
+| `signoff/` | the sign-off configurations (the macro and the drawn pair), the locked limits, `signoff/pending`, and `crossings/`, which CI does not run |
+| `doc/` | design review table, design notes and the layout picture |
 | `tests/` | the project's own tests |
