@@ -117,8 +117,14 @@ before its figure can be trusted.
 Share switch at the cold corner
 -------------------------------
 
-The review traced the 2.70 C of ``sweep`` at ss_cold to the share transmission gate, which
-was still settling at the latch. We did not repeat its bisection by device class. The new
+The 2.70 C of ``sweep`` at ss_cold (mismatch sample 1, all of it at -40 C) had been put down
+to the Is mismatch of the pnp. The review of the first landing (Design review, section
+"Review of the first landing") bisected that sample by device class, with the kit's mismatch
+switches of one class at a time set to zero in a copy of its global models file: 2.73 C
+without pnp mismatch, 2.70 C without MIM mismatch, 3.31 C without PMOS, 2.82 C without low-Vt
+PMOS, 2.76 C without resistor and 0.67 C without NMOS mismatch, with V_A and V_B unchanged at
+787.2 and 744.75 mV. Only the code moved, 139 against 132.8 from V_A and V_B, and cap_a was
+still falling through the share gate at the latch. We did not repeat that bisection. The new
 ``share`` bench closes the switch at h6 with the real comparator on cap_a and cap_b, reads
 cap_a at the latch instant (h7) and subtracts the settled value, extrapolated back over the
 slow leakage drift. With the gate of standard-Vt devices (nfet 1/0.15, pfet 2/0.15) it left
