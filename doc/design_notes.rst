@@ -118,7 +118,7 @@ Share switch at the cold corner
 -------------------------------
 
 The 2.70 C of ``sweep`` at ss_cold (mismatch sample 1, all of it at -40 C) had been put down
-to the Is mismatch of the pnp. The review of the first landing (Design review, section
+to the Is mismatch of the pnp. The review of the first landing (Design review of the plan, section
 "Review of the first landing") bisected that sample by device class, with the kit's mismatch
 switches of one class at a time set to zero in a copy of its global models file: 2.73 C
 without pnp mismatch, 2.70 C without MIM mismatch, 3.31 C without PMOS, 2.82 C without low-Vt
