@@ -118,36 +118,53 @@ def lsb_at(full, gain, offset):
     return abs(host.temperature(full + 1, gain, offset) - host.temperature(full, gain, offset))
 
 
-def write_deck(path, temp_c, vdd=None):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    body = (ROOT / "benches" / "conversion.sp").read_text().replace("$ROOT", str(ROOT))
+def deck_text(source, title_suffix="", lines=()):
+    """A bench deck with the sign-off header and netlist included below its title line."""
+    body = (ROOT / "benches" / source).read_text().replace("$ROOT", str(ROOT))
     title, rest = body.split("\n", 1)
-    lines = [f"{title} at {temp_c:g} C", f".include {header}", f".include {netlist}", f".temp {temp_c:g}"]
-    if vdd is not None:
-        lines.append(f".param vdd={vdd:g}")
-    Path(path).write_text("\n".join(lines) + "\n" + rest)
+    head = [title + title_suffix, f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}", *lines]
+    return "\n".join(head) + "\n" + rest
+
+
+def write_deck(path, temp_c, vdd=None):
+    lines = [f".temp {temp_c:g}"] + ([f".param vdd={vdd:g}"] if vdd is not None else [])
+    Path(path).write_text(deck_text("conversion.sp", f" at {temp_c:g} C", lines))
+
+
+def run_failed(status, text):
+    """Whether a conversion's log voids it."""
+    return status != 0 or bool(re.search(r"^\s*Error\b|simulation interrupted|doAnalyses", text, re.M | re.I))
+
+
+def simulate(folder, write, failed, timeout_s):
+    """Writes a deck into its own folder, runs ngspice there; returns the printout and its CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "run.sp"
+    write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+    except subprocess.TimeoutExpired:
+        raise ConversionError(f"ngspice ran over {timeout_s} s in {folder}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "run.log").read_text(errors="replace")
+    if failed(status, text):
+        raise ConversionError(f"ngspice failed in {folder}")
+    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def run(name, temp_c, vdd=None, timeout_s=1800):
     """One conversion in its own folder under $SIGNOFF_DIR; returns the parsed result or None."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / "run.sp"
-    write_deck(deck, temp_c, vdd)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (folder / "run.log").read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*Error\b|simulation interrupted|doAnalyses", text, re.M | re.I):
-        raise ConversionError(f"ngspice failed in {folder}")
+    text, cpu_s = simulate(folder, lambda deck: write_deck(deck, temp_c, vdd), run_failed, timeout_s)
     supply = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
     result = conversion_result(read_figures(text), supply)
     if result is not None:
-        result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        result["cpu_s"] = cpu_s
     return result
 
 

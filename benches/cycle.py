@@ -1,11 +1,9 @@
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
-from conversion import ROOT, SPICEINIT, ConversionError, decode, emit, read_figures, run, script
+from conversion import ConversionError, deck_text, decode, emit, read_figures, run, script, simulate
 from model import host
 
 FAIL = 1000.0
@@ -144,30 +142,7 @@ def code_difference(gate, cosim):
 
 
 def write_deck(path):
-    body = (ROOT / "benches" / "cycle.sp").read_text().replace("$ROOT", str(ROOT))
-    title, rest = body.split("\n", 1)
-    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    path.write_text("\n".join(lines) + "\n" + rest)
-
-
-def simulate(folder, timeout_s):
-    """Runs the gate-view deck; returns its printout and its CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / "run.sp"
-    write_deck(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s).returncode
-    except subprocess.TimeoutExpired:
-        raise ConversionError(f"ngspice ran over {timeout_s} s in {folder}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (folder / "run.log").read_text(errors="replace")
-    if run_failed(status, text):
-        raise ConversionError(f"ngspice failed in {folder}")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    path.write_text(deck_text("cycle.sp"))
 
 
 def run_failed(status, text):
@@ -179,7 +154,7 @@ def run_failed(status, text):
 
 
 def main():
-    text, cpu_s = simulate(Path(os.environ["SIGNOFF_DIR"]) / "gates", timeout_s=2400)
+    text, cpu_s = simulate(Path(os.environ["SIGNOFF_DIR"]) / "gates", write_deck, run_failed, timeout_s=2400)
     gate = cycle_figures(read_figures(text))
     for fault in gate["faults"]:
         print(f"cycle: {fault}", file=sys.stderr)

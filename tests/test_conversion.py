@@ -154,3 +154,17 @@ def test_linearity_finds_the_bowed_point_at_either_end():
     last, _ = linearity_lsb(ratios, [200, 400, 600, 800, 990], [200, 400, 600, 800, 990])
     assert first == pytest.approx(last, rel=1e-9)
     assert first == pytest.approx(4.0, abs=0.01)
+
+
+def test_conversion_deck_sets_corner_files_temperature_and_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    deck = tmp_path / "run.sp"
+    conversion.write_deck(deck, -40, 1.62)
+    lines = deck.read_text().splitlines()
+    assert lines[0].endswith(" at -40 C")
+    assert lines[1:5] == [".include /corner/header.spice", ".include /corner/cells.spice", ".temp -40",
+                          ".param vdd=1.62"]
+    assert "$ROOT" not in deck.read_text()
+    conversion.write_deck(deck, 125)
+    assert not any(line.startswith(".param vdd") for line in deck.read_text().splitlines()[:5])
