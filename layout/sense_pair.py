@@ -194,6 +194,14 @@ CORE_TOP = 9.8
 CORE_WIDTH = 13.6
 
 
+def input_lane(draw, nmos, lane):
+    """Takes an inverter's gate from its n device out on a met2 lane to the top edge; returns the pin."""
+    draw.wire(MET1, 0.29, (nmos["gate"][2], nmos["gate_y"]), (lane + 0.16, nmos["gate_y"]))
+    draw.via_at(VIA1, lane, nmos["gate_y"])
+    draw.wire(MET2, 0.32, (lane, nmos["gate_y"]), (lane, CORE_TOP - 0.16))
+    return (lane, CORE_TOP - 0.16)
+
+
 def draw_core(cell):
     draw = Drawing(cell)
     pins = {}
@@ -210,22 +218,14 @@ def draw_core(cell):
     pins["base"] = (drain_x, 5.575)  # level of the diode's base contacts
     link = pbase["gates"][0] + 0.075
     draw.wire(MET1, 0.26, (link, nbase["gate"][3]), (link, pbase["gate"][1]))
-    lane = 3.5
-    draw.wire(MET1, 0.29, (nbase["gate"][2], nbase["gate_y"]), (lane + 0.16, nbase["gate_y"]))
-    draw.via_at(VIA1, lane, nbase["gate_y"])
-    draw.wire(MET2, 0.32, (lane, nbase["gate_y"]), (lane, CORE_TOP - 0.16))
-    pins["run"] = (lane, CORE_TOP - 0.16)
+    pins["run"] = input_lane(draw, nbase, 3.5)
 
     # PRECHARGE INVERTER
     npre = draw.mos(4.5, NMOS_TOP - 1.0, 1.0, 0.15, 1, "n")
     ppre = draw.mos(4.5, PMOS_BOTTOM, 2.0, 0.15, 1, "p", gate_up=False)
     gate_x = npre["gates"][0] + 0.075
     draw.wire(MET1, 0.26, (gate_x, npre["gate"][3]), (gate_x, ppre["gate"][1]))
-    lane = 6.3
-    draw.wire(MET1, 0.29, (npre["gate"][2], npre["gate_y"]), (lane + 0.16, npre["gate_y"]))
-    draw.via_at(VIA1, lane, npre["gate_y"])
-    draw.wire(MET2, 0.32, (lane, npre["gate_y"]), (lane, CORE_TOP - 0.16))
-    pins["pre"] = (lane, CORE_TOP - 0.16)
+    pins["pre"] = input_lane(draw, npre, 6.3)
     inverted_x = npre["columns"][1][0]
     draw.via_at(VIA1, inverted_x, NMOS_TOP - 0.5)
     draw.via_at(VIA1, inverted_x, DRAIN_VIA)
