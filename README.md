@@ -26,14 +26,14 @@ with the parallel MIM units merged per pair of nets. The comparator, DAC, share 
 are simulated from their schematics, with junction areas and wire estimates. The conversion
 benches co-simulate the RTL, and the `cycle` bench runs the synthesised kit cells. Every figure
 below comes from the last CI run on a clean clone (`signoff run signoff/ammdiodethermal.toml`),
-which ran the circuits, benches and configurations of this commit, unless a star marks it as a
+which ran the circuits, benches and configurations of this commit (only this table changed after it), unless a star marks it as a
 `signoff sim` run during design.
 Rows with samples give the worst of five fixed-seed mismatch samples at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | state |
 |---|---|---|---|---|---|---|
 | conversion at typical | 2 LSB from the line | 0.74 LSB | | | `sweep` | met |
-| conversion at every corner | 2 LSB | 0.74 LSB | 0.55 LSB | 1.27 LSB | `sweep` | met |
+| conversion at every corner | 2 LSB | 0.74 LSB | 0.54 LSB | 1.27 LSB | `sweep` | met |
 | inaccuracy after trim, 5 mismatch samples a corner | 2.0 C | 0.46 C | 0.62 C | 0.47 C | `sweep` | met |
 | LSB at -40 C | under 0.3 C | 0.287 C | 0.294 C | 0.279 C | `sweep` | met |
 | supply sensitivity at 27 C | 0.5 C | 0.18 C | | | `supply` | met |
@@ -79,7 +79,7 @@ with its reason.
 | `sweep` at one corner with its five samples (42 conversions) | about 20 min | `signoff sim` runs* |
 | `make layout`: GDS and Magic extraction of the pair | 3 s | design runs* |
 | DRC, LVS and extraction of the pair | 6 s, 2 s and 2 s wall | CI's `signoff run signoff/sense_pair.toml` |
-| whole CI (`.ci/run`) on 8 cores | 101 CPU-minutes, 21 minutes wall (1280 s) | last clean-clone run |
+| whole CI (`.ci/run`) on 8 cores | 88 CPU-minutes, 18 minutes wall (1095 s) | last clean-clone run |
 
 ## Build and test
 
