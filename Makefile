@@ -2,6 +2,9 @@ CONFIG := signoff/ammdiodethermal.toml
 BENCH ?= sweep
 CORNER ?= tt
 PYTHON ?= python3
+# conversions side by side in make's own sweep; signoff runs one at a time
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 7 ? n : 7 )))
+SWEEP_LOG := build/signoff/ammdiodethermal.sim.sweep/spec/sweep/tt/command.log
 
 .PHONY: all convert test sim signoff views crossings clean
 
@@ -14,7 +17,10 @@ views: cosim gates layout
 
 # seven-point conversion at the typical corner
 convert: cosim layout
-	signoff sim $(CONFIG) sweep --corner tt --samples 0
+	mkdir -p build
+	CONVERSION_JOBS=$(JOBS) signoff sim $(CONFIG) sweep --corner tt --samples 0 > build/convert.log 2>&1 \
+	  || { tail -20 build/convert.log; exit 1; }
+	@$(PYTHON) benches/table.py $(SWEEP_LOG)
 
 test: views
 	$(PYTHON) -m pytest -q tests

@@ -2,10 +2,11 @@
 
 import math
 import os
-import resource
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,18 +144,31 @@ def simulate(folder, write, failed, timeout_s):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "run.sp"
     write(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s).returncode
-    except subprocess.TimeoutExpired:
-        raise ConversionError(f"ngspice ran over {timeout_s} s in {folder}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        status, cpu_s = wait_with_usage(process, timeout_s)
+    if status is None:
+        raise ConversionError(f"ngspice ran over {timeout_s} s in {folder}")
     text = (folder / "run.log").read_text(errors="replace")
     if failed(status, text):
         raise ConversionError(f"ngspice failed in {folder}")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return text, cpu_s
+
+
+def wait_with_usage(process, timeout_s, poll_s=0.2):
+    """Exit status and CPU seconds of one child, so runs side by side are timed apart; None on time-out."""
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            return None, 0.0
+        time.sleep(poll_s)
 
 
 def run(name, temp_c, vdd=None, timeout_s=1800):
@@ -166,6 +180,19 @@ def run(name, temp_c, vdd=None, timeout_s=1800):
     if result is not None:
         result["cpu_s"] = cpu_s
     return result
+
+
+def run_all(cases):
+    """Conversions (name, temperature, supply) side by side when CONVERSION_JOBS asks for it.
+
+    signoff runs every bench with one conversion at a time, because it runs corners and samples
+    side by side itself; make sets CONVERSION_JOBS for a quick sweep on its own.
+    """
+    jobs = int(os.environ.get("CONVERSION_JOBS", "1"))
+    if jobs < 1:
+        raise ConversionError(f"CONVERSION_JOBS must be at least 1, not {jobs}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda case: run(*case), cases))
 
 
 def emit(name, value):

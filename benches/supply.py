@@ -1,6 +1,6 @@
 """Trimmed reading at 27 C across the supply range, against the reading at 1.8 V."""
 
-from conversion import FAIL_C, emit, run, script, worst
+from conversion import FAIL_C, emit, run_all, script, worst
 from model import host
 
 NOMINAL_V = 1.8
@@ -8,9 +8,11 @@ SUPPLIES_V = [1.62, 1.98]
 
 
 def main():
-    trim = [run(f"trim_{temp}", temp, NOMINAL_V) for temp in host.TRIM_POINTS_C]
-    nominal = run("t27_v1p8", 27, NOMINAL_V)
-    others = [run(f"t27_v{str(v).replace('.', 'p')}", 27, v) for v in SUPPLIES_V]
+    cases = [(f"trim_{temp}", temp, NOMINAL_V) for temp in host.TRIM_POINTS_C]
+    cases.append(("t27_v1p8", 27, NOMINAL_V))
+    cases += [(f"t27_v{str(v).replace('.', 'p')}", 27, v) for v in SUPPLIES_V]
+    results = run_all(cases)
+    trim, nominal, others = results[:2], results[2], results[3:]
     if None in trim or nominal is None or None in others:
         emit("error_c", FAIL_C)
         return 0

@@ -1,15 +1,13 @@
 """Seven conversions from -40 to 125 C at the corner's process and supply."""
 
-from conversion import FAIL_C, FAIL_LSB, emit, linearity_lsb, lsb_at, run, script, trimmed_errors, worst
+from conversion import FAIL_C, FAIL_LSB, emit, linearity_lsb, lsb_at, run_all, script, trimmed_errors, worst
 
 TEMPS_C = [-40, 0, 25, 50, 75, 100, 125]
 
 
 def main():
-    results = []
-    for temp in TEMPS_C:
-        result = run(f"t{temp}", temp)
-        results.append(result)
+    results = run_all([(f"t{temp}", temp) for temp in TEMPS_C])
+    for temp, result in zip(TEMPS_C, results):
         label = f"m{-temp}" if temp < 0 else f"{temp}"
         if result is None:
             print(f"code_{label} = {FAIL_LSB:g}")
