@@ -6,7 +6,7 @@ PYTHON ?= python3
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 7 ? n : 7 )))
 SWEEP_LOG := build/signoff/ammdiodethermal.sim.sweep/spec/sweep/tt/command.log
 
-.PHONY: all convert test sim signoff views crossings clean
+.PHONY: all convert test sim signoff views crossings plots clean
 
 all: convert
 
@@ -31,6 +31,10 @@ sim: views
 
 signoff: views
 	signoff run $(CONFIG)
+
+# datasheet curves from the last whole sign-off run
+plots:
+	$(PYTHON) doc/plots.py --spec build/signoff/ammdiodethermal/spec
 
 clean:
 	rm -rf build
