@@ -21,6 +21,7 @@ at 0 and 100 C. A PMOS header and rail clamps take the macro to zero current in 
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gives the pins, the timing, the host formula, the trim and the curves.
 The two sensing cores are drawn (`layout/`) and every bench simulates their extracted netlist,
 with the parallel MIM units merged per pair of nets. The comparator, DAC, share switch and header
 are simulated from their schematics, with junction areas and wire estimates. The conversion
@@ -92,10 +93,11 @@ and gdstk from PyPI for the layout script. It also needs
 
 | command | what it does |
 |---|---|
-| `make` | builds the co-simulated logic and the layout, and runs the seven-point conversion at tt, printing every code, its range bit and the trimmed temperature error |
+| `make` | builds the co-simulated logic and the layout, runs the seven-point conversion at tt with the conversions side by side (`JOBS`, at most 7), and prints a table of temperature, code, range, trimmed reading and error (24 s wall on 8 cores) |
 | `make test` | builds both logic views and the layout of the sensing pair, and runs the project's tests (`pytest`) |
 | `make layout` | draws the sensing pair (`build/layout/sense_pair.gds`) and writes its merged extraction |
 | `make layout-png` | redraws `doc/sense_pair_layout.png` from the GDS |
+| `make plots` | redraws the datasheet curves in `doc/` from the last whole sign-off run |
 | `make crossings` | the block benches once at the five crossings of the ranges, outside CI |
 | `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner |
 | `make signoff` | the whole sign-off, as CI runs it |
@@ -128,5 +130,5 @@ These constants come from the seven-point sweep at tt with the extracted pair (`
 | `scripts/` | the Yosys script and the netlist converters of the logic views |
 | `layout/` | the gdstk script of the sensing pair, its extraction and unit-merging scripts, and the picture script |
 | `signoff/` | the sign-off configurations (the macro and the drawn pair), the locked limits, `signoff/pending`, and `crossings/`, which CI does not run |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | datasheet, design review table, design notes, the curves and their script (`doc/plots.py`), and the layout picture |
 | `tests/` | the project's own tests |
