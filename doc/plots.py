@@ -74,14 +74,9 @@ def draw(spec, out, run_name):
                       alpha=1.0 if nominal else 0.5, label=corner if nominal else None)
     axes.axhline(2.0, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(-2.0, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("error after trim at 0 and 100 C (C)")
-    axes.set_title("Trimmed error, nominal and five mismatch samples a corner", fontsize=9)
-    axes.legend(fontsize=8)
     axes.text(0.01, 0.01, note, transform=axes.transAxes, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "trimmed_error.png")
-    plt.close(figure)
+    finish(plt, figure, axes, out / "trimmed_error.png", "temperature (C)",
+           "error after trim at 0 and 100 C (C)", "Trimmed error, nominal and five mismatch samples a corner")
 
     # CODE AGAINST X/(1-X)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
@@ -91,14 +86,9 @@ def draw(spec, out, run_name):
         ranges = series(figures, "range_{}")
         combined = [code + 620 * range_bit for code, range_bit in zip(codes, ranges)]
         axes.plot(series(figures, "ratio_{}"), combined, color=colours[corner], marker="o", label=corner)
-    axes.set_xlabel("X/(1-X) from the held voltages")
-    axes.set_ylabel("code + 620 range")
-    axes.set_title("Combined code against X/(1-X), seven temperatures", fontsize=9)
-    axes.legend(fontsize=8)
     axes.text(0.01, 0.93, note, transform=axes.transAxes, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "code_ratio.png")
-    plt.close(figure)
+    finish(plt, figure, axes, out / "code_ratio.png", "X/(1-X) from the held voltages", "code + 620 range",
+           "Combined code against X/(1-X), seven temperatures")
 
     # NOISE ESTIMATE
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -108,11 +98,18 @@ def draw(spec, out, run_name):
                  [noise[corner][name] for corner in CORNERS], width, label=text)
     axes.set_xticks(range(len(CORNERS)))
     axes.set_xticklabels([f"{corner}\n{noise[corner]['t_noise_c']:.3f} C rms" for corner in CORNERS])
-    axes.set_ylabel("input-referred noise (uV rms)")
-    axes.set_title("Noise estimate from .noise with sampled kT/C", fontsize=9)
+    finish(plt, figure, axes, out / "noise.png", None, "input-referred noise (uV rms)",
+           "Noise estimate from .noise with sampled kT/C")
+
+
+def finish(plt, figure, axes, path, xlabel, ylabel, title):
+    if xlabel:
+        axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(out / "noise.png")
+    figure.savefig(path)
     plt.close(figure)
 
 
