@@ -706,3 +706,18 @@ mismatch (``sweep``).
 The C_off step is read in the DAC's own codes as ``step_codes``: 621.1, 622.2 and 625.9 at
 ss_cold, tt and ff_hot, against the host's 620. The step's switch is scaled like bit 9's
 (12.2 um), so that its junction is the same share of the group as in the DAC.
+
+Reset of the RTL at power-up in Icarus
+--------------------------------------
+
+The reset test starts the RTL as the macro starts: every register unknown, pd held high from
+time zero by a driver that makes no edge, and the clock running. The synchroniser's
+asynchronous reset waits for an edge of pd in simulation, so rst_n stayed unknown, sar_ctrl was
+never reset, and after pd fell every output was unknown (47,920 unknown output bits over the
+test). The kit's flops in the gate view reset on the level and came up clean from the same
+start. The earlier zero start of the co-simulated view hid this, because Verilator has no
+unknown state.
+
+power_ctl now takes pd through always_comb, which runs once at time zero after every process
+has started, and the clock gate and the synchroniser both use that copy. Yosys gives the same
+netlist as before, and the reset test reads no unknown output bit.

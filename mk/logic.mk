@@ -9,7 +9,7 @@ LOGIC_CELL_STUBS = rtl/kit_cell_models.sv
 LOGIC_TB         = tests/logic_tb.sv
 LOGIC_IVERILOG   = iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: cosim gates logic-test logic-test-gates
+.PHONY: cosim gates logic-test logic-test-gates logic-bench
 
 # CO-SIMULATED VIEW
 cosim: build/cosim/logic_cosim.so build/cosim/sky130_fd_sc_hd_cells.spice
@@ -63,3 +63,8 @@ build/logic/logic_gates_tb.vvp: $(LOGIC_TB) build/gates/ammdiodethermal_logic.js
 logic-test-gates: build/logic/logic_gates_tb.vvp
 	vvp -n $< | tee build/logic/logic_gates_tb.log
 	@grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/logic/logic_gates_tb.log
+
+# LOGIC BENCH AND RESET TEST
+# The sign-off bench, built and run in build/logic/bench.
+logic-bench:
+	python3 benches/logic.py

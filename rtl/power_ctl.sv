@@ -12,19 +12,27 @@ module power_ctl (
   output logic       valid
 );
 
+  // POWER-DOWN LEVEL
+  // The clock gate and the synchroniser take pd through always_comb, which runs
+  // once at time zero after every process has started. A pd held high from
+  // power-up then resets the flops in simulation as well, as the kit's flops do.
+  logic pd_level;
+
+  always_comb pd_level = pd;
+
   // CLOCK GATE
   // A plain AND keeps every clocked cell still while pd is high. A latch-based
   // gate would toggle its own latch with the free-running clock. The x4 drive
   // keeps the edge on about 80 flop clocks within the kit's 1.5 ns transition
   // limit until a clock tree is built; x1 gave 1.6 ns at tt.
   (* keep, dont_touch = "true" *)
-  sky130_fd_sc_hd__and2b_4 clock_gate (.A_N(pd), .B(clk), .X(gclk));
+  sky130_fd_sc_hd__and2b_4 clock_gate (.A_N(pd_level), .B(clk), .X(gclk));
 
   // RESET SYNCHRONISER
   logic sync_first;
 
-  always_ff @(posedge gclk or posedge pd)
-    if (pd)
+  always_ff @(posedge gclk or posedge pd_level)
+    if (pd_level)
       {rst_n, sync_first} <= 2'b00;
     else
       {rst_n, sync_first} <= {sync_first, 1'b1};
