@@ -36,8 +36,8 @@ module logic_bench;
   localparam logic [18:0] IDLE_CONTROLS = 19'b0000011_1111111111_00;
   localparam logic [18:0] LATCH_BIT     = 19'b1;
 
-  function automatic string control_name(int index);
-    case (index)
+  function automatic string control_name(int position);
+    case (position)
       18: return "pre_a";
       17: return "run_a";
       16: return "pre_b";
@@ -47,7 +47,7 @@ module logic_bench;
       12: return "step_on";
       1:  return "cmp_en";
       0:  return "cmp_latch";
-      default: return $sformatf("plate_on[%0d]", index - 2);
+      default: return $sformatf("plate_on[%0d]", position - 2);
     endcase
   endfunction
 
@@ -72,9 +72,9 @@ module logic_bench;
 
   logic [31:0] seed = 32'h2545f491;
 
-  function automatic int next_target(int index);
-    if (index < LISTED)
-      return LISTED_TARGETS[index];
+  function automatic int next_target(int number);
+    if (number < LISTED)
+      return LISTED_TARGETS[number];
     seed ^= seed << 13;
     seed ^= seed >> 17;
     seed ^= seed << 5;
@@ -98,7 +98,7 @@ module logic_bench;
   int         half = -1;                // half-cycle of the running conversion, -1 outside one
   int         synchroniser_edges = 0;   // rising gclk edges since pd fell
   int         completed = 0;            // results checked since the start
-  int         index = 0;                // target of the running conversion
+  int         target_number = 0;        // in the list, then from the seed
   logic       high;                     // expected range of the running conversion
   logic [9:0] result;                   // expected code of the running conversion
   logic       pin_valid = 1'b0;
@@ -166,8 +166,8 @@ module logic_bench;
           pin_code  = result;
           pin_range = high;
           completed++;
-          index++;
-          target = next_target(index);
+          target_number++;
+          target = next_target(target_number);
           predict();
           half = 0;
         end
@@ -274,7 +274,7 @@ module logic_bench;
 
   // SEQUENCE
   // Three power-downs: in bit 5, in the sample phase while core B decays, and
-  // just after a result edge, each released at another clock phase.
+  // just after a result edge, released with clk low and high in turn.
   initial begin
     target = next_target(0);
     predict();
