@@ -7,9 +7,10 @@ LOGIC_KIT_MODELS = $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130
 LOGIC_RTL        = rtl/sar_ctrl.sv rtl/power_ctl.sv rtl/ammdiodethermal_logic.sv
 LOGIC_CELL_STUBS = rtl/kit_cell_models.sv
 LOGIC_TB         = tests/logic_tb.sv
+LOGIC_RESET_TB   = tests/logic_reset_tb.sv
 LOGIC_IVERILOG   = iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: cosim gates logic-test logic-test-gates logic-bench
+.PHONY: cosim gates logic-test logic-test-gates logic-bench logic-reset-gates
 
 # CO-SIMULATED VIEW
 cosim: build/cosim/logic_cosim.so build/cosim/sky130_fd_sc_hd_cells.spice
@@ -68,3 +69,13 @@ logic-test-gates: build/logic/logic_gates_tb.vvp
 # The sign-off bench, built and run in build/logic/bench.
 logic-bench:
 	python3 benches/logic.py
+
+# The same reset test on the synthesised netlist, whose nets keep the RTL's names.
+build/logic/logic_reset_gates.vvp: $(LOGIC_RESET_TB) build/gates/ammdiodethermal_logic.json
+	mkdir -p build/logic
+	$(LOGIC_IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $(LOGIC_KIT_MODELS) \
+	  build/gates/ammdiodethermal_logic.v $(LOGIC_RESET_TB)
+
+logic-reset-gates: build/logic/logic_reset_gates.vvp
+	vvp -n $< | tee build/logic/logic_reset_gates.log
+	@grep -Eq '^reset_unknown = 0$$' build/logic/logic_reset_gates.log

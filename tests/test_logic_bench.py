@@ -1,9 +1,10 @@
+import subprocess
 import sys
 
 import pytest
 
 import logic
-from logic import BenchError, read_count
+from logic import ROOT, BenchError, read_count
 
 BENCH_LOG = """\
 first valid code 52.95 us after pd fell
@@ -78,3 +79,10 @@ def test_bench_passes_on_the_rtl(tmp_path, monkeypatch, capsys):
     assert read_count(out, "failures") == 0
     assert read_count(out, "reset_unknown") == 0
     assert "results checked" in (tmp_path / "logic_bench.log").read_text()
+
+
+def test_gate_netlist_passes_the_reset_test():
+    result = subprocess.run(["make", "-f", "mk/logic.mk", "logic-reset-gates"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert read_count(result.stdout, "reset_unknown") == 0
