@@ -109,10 +109,10 @@ Sequence of the gate view
 A wake-up of 33 us at ss_cold passed the 60 us row because the sequence had been cut short
 (the edge counter jumped from bit 4 to the result edge), not because the macro woke early. With
 gear and 20 ns steps the counter instead gains edges at tt and ff_hot (first valid at 55.8 and
-58.3 us against the 52.25 us that the clock count fixes). The cause is still open, and a hold
-race in the dual-edge registers of sar_ctrl is suspected. The wake bench needs a check of the
-sequence (one rise of valid, eleven comparisons, 40 us from the range latch to the bit 0 latch)
-before its figure can be trusted.
+58.3 us against the 52.25 us that the clock count fixes). The cause was the simulator's accuracy,
+not the logic: see "Gate-view accuracy" below, where the same netlist at reltol=1e-4 runs the
+whole sequence exactly. The wake bench now checks the sequence (one rise of valid, eleven
+comparisons, 40 us from the range latch to the bit 0 latch) before its figure counts.
 
 Share switch at the cold corner
 -------------------------------
