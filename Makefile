@@ -5,8 +5,9 @@ PYTHON ?= python3
 # conversions side by side in make's own sweep; signoff runs one at a time
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 7 ? n : 7 )))
 SWEEP_LOG := build/signoff/ammdiodethermal.sim.sweep/spec/sweep/tt/command.log
+MODEL_LOG := build/signoff/ammdiodethermal.sim.model/spec/model/tt/command.log
 
-.PHONY: all convert test sim signoff views crossings plots clean
+.PHONY: all convert test sim signoff views crossings plots clean model host-constants
 
 all: convert
 
@@ -21,6 +22,17 @@ convert: cosim layout
 	CONVERSION_JOBS=$(JOBS) signoff sim $(CONFIG) sweep --corner tt --samples 0 > build/convert.log 2>&1 \
 	  || { tail -20 build/convert.log; exit 1; }
 	@$(PYTHON) benches/table.py $(SWEEP_LOG)
+
+# the model bench at the typical corner, with its seven transistor conversions
+model: cosim layout
+	signoff sim $(CONFIG) model --corner tt --samples 0
+
+# host constants in model/host.py and benches/share.sp from the model at tt
+host-constants: cosim layout
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner tt --samples 0 > build/model.log 2>&1 \
+	  || { tail -20 build/model.log; exit 1; }
+	$(PYTHON) -m model.fit_host $(MODEL_LOG)
 
 test: views
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,11 @@
 """Host arithmetic: from the macro's code and range bit to a temperature."""
 
-# Datasheet constants, fitted to the seven-point sweep at the typical corner with the extracted pair
+# GENERATED CONSTANTS
 STEP_LSB = 620  # C_off step, 310 units against the half-unit LSB
 OFFSET_LSB = 329.3  # low window start: C_off and the dac_top parasitics
 LSB_PER_CA = 1.1496e-4  # X/(1-X) per code
 ALPHA = 11.7  # linearisation constant of mu = a X / (a X + 1)
+# END OF GENERATED CONSTANTS
 TRIM_POINTS_C = (0.0, 100.0)
 FULL_SCALE = 1023
 

@@ -2,6 +2,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in (ROOT, ROOT / "benches"):
-    if str(folder) not in sys.path:
-        sys.path.insert(0, str(folder))
+
+# The root goes ahead of benches/, because benches/model.py would otherwise hide the model package.
+for folder in (ROOT / "benches", ROOT):
+    if str(folder) in sys.path:
+        sys.path.remove(str(folder))
+    sys.path.insert(0, str(folder))
