@@ -160,7 +160,7 @@ end
 let value = worst_residual*1e6
 echo "residual_uv = $&value"
 * X/(1-X) per code in the host mapping
-let value = low/1.1496e-4
+let value = low/1.1451e-04
 echo "window_lsb = $&value"
 * The C_off step in codes of the DAC's own slope, against the host's 620
 let value = 1023*(high - low)/(top - high)

@@ -105,14 +105,16 @@ def best_alpha(temps_c, ratios, low=6.0, high=18.0, step=0.01):
 # HOST MAPPING
 
 def host_line(sensor, temps_c=SWEEP_C):
-    """STEP, OFFSET and LSB of the host mapping X/(1-X) = (full + OFFSET) LSB over the sweep."""
+    """STEP, OFFSET and LSB of the host mapping X/(1-X) = (code + STEP range + OFFSET) LSB.
+
+    One least-squares fit over the sweep, with the code's remainder kept, so the step is the one
+    that joins the two windows best where the sweep uses them.
+    """
     results = sweep(sensor, temps_c)
-    steps = [sensor.dac.at(r["v_b"])[2] / sensor.dac.lsb(r["v_b"]) for r in results]
-    step_lsb = float(np.mean(steps))
-    fulls = np.array([r["continuous"] + step_lsb * r["range"] for r in results])
+    design = np.array([[r["continuous"], r["range"], 1.0] for r in results])
     ratios = np.array([r["ratio"] for r in results])
-    slope, intercept = np.polyfit(fulls, ratios, 1)
-    return {"step_lsb": step_lsb, "offset_lsb": float(intercept / slope), "lsb_per_ca": float(slope)}
+    (lsb, step, offset), *_ = np.linalg.lstsq(design, ratios, rcond=None)
+    return {"step_lsb": float(step / lsb), "offset_lsb": float(offset / lsb), "lsb_per_ca": float(lsb)}
 
 
 # WINDOW

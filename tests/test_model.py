@@ -257,3 +257,35 @@ def test_printout_without_a_constant_fails():
 def test_host_file_holds_one_generated_block():
     text = (ROOT / "model" / "host.py").read_text()
     assert text.count(fit_host.BEGIN) == 1 and text.count(fit_host.END) == 1
+
+
+def test_share_deck_line_is_rewritten():
+    text = "let value = low/1.1496e-4\necho \"window_lsb = $&value\"\n"
+    assert "low/1.1446e-04" in fit_host.rewrite_share(text, 1.1446e-4)
+    with pytest.raises(fit_host.PrintoutError):
+        fit_host.rewrite_share("echo nothing\n", 1.1446e-4)
+
+
+# BENCH PRINTOUTS
+
+def load_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_missing_or_garbled_bench_figure_fails():
+    bench = load_bench()
+    from conversion import ConversionError, read_figures
+
+    figures = read_figures("c_a_0 = 1.43e-11\nc_b_0 = nan\n")
+    assert bench.figure(figures, "c_a_0") == pytest.approx(1.43e-11)
+    with pytest.raises(ConversionError):
+        bench.figure(figures, "c_b_0")
+    with pytest.raises(ConversionError):
+        bench.figure(figures, "c_a_1")
+    with pytest.raises(ConversionError):
+        read_figures("held_base_0 = -1V?\n")
