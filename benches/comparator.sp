@@ -116,7 +116,9 @@ let runs = 0
 
 * CORNER OPERATING POINT
 * V_B and the balancing code at the corner temperature, from the operating-point table of the
-* architecture and the host mapping X/(1-X) = (code + 620 range + 376) 1.1204e-4.
+* architecture and the plan's first host mapping X/(1-X) = (code + 620 range + 376) 1.1204e-4.
+* It puts dac_top up to 34 codes away from the code of the host's present mapping
+* (model/host.py), 34 at -40 C and 10 at 125 C.
 op
 let celsius = v(temperature)
 let kelvin = celsius + 273.15

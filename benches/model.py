@@ -108,7 +108,10 @@ def share_ratios():
 def mim_groups(cap_a_farads):
     """Relative sigma and share of each MIM group, from the netlist's unit counts."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    corner = {"low": "low", "high": "high"}.get(os.environ.get("SIGNOFF_CAP", "").lower(), "typical")
+    cap = os.environ.get("SIGNOFF_CAP", "typical").lower()
+    if cap not in ("low", "high", "typical"):
+        raise ConversionError(f"unknown cap corner {cap!r}")
+    corner = cap
     pair = netlist.mim_groups(text, "sense_pair")
     cdac = netlist.mim_groups(text, "cdac")
     groups = {}

@@ -41,7 +41,8 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
      - serious
      - C_off is net of the dac_top parasitics in the schematic. Two C_off values, chosen by one
        comparison, with margin at both ends.
-     - ``sweep`` with its mismatch samples (prints every code)
+     - ``sweep`` with its mismatch samples (prints every code); ``model`` at tt prints the codes
+       left at each end after a 3 mV offset (row ``model_window``, at least 30)
    * - 5
      - An LSB of 1.6e-4 C_A gives 0.41 C at -40 C against 0.3 C.
      - serious
@@ -79,8 +80,8 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
    * - 11
      - A linearisation constant near 12 leaves 0.39 C of curvature.
      - minor
-     - a = 11.7, to be refitted on the typical corner by the model.
-     - ``model`` (not built yet, listed in ``signoff/pending``)
+     - a refitted on the typical corner by the model: 11.8, which leaves 0.096 C of curvature.
+     - ``model`` at tt (``alpha``), ``make host-constants``
    * - 12
      - The energy budget left out charging the gated rails at each wake.
      - minor

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from conversion import ConversionError, read_figures  # noqa: E402
+from conversion import ConversionError, host, read_figures  # noqa: E402
 
 TEMPS_C = [-40, 0, 25, 50, 75, 100, 125]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -84,10 +84,10 @@ def draw(spec, out, run_name):
         figures = corner_runs[corner]
         codes = series(figures, "code_{}")
         ranges = series(figures, "range_{}")
-        combined = [code + 620 * range_bit for code, range_bit in zip(codes, ranges)]
+        combined = [host.full_code(code, range_bit) for code, range_bit in zip(codes, ranges)]
         axes.plot(series(figures, "ratio_{}"), combined, color=colours[corner], marker="o", label=corner)
     axes.text(0.01, 0.93, note, transform=axes.transAxes, fontsize=6, color="grey")
-    finish(plt, figure, axes, out / "code_ratio.png", "X/(1-X) from the held voltages", "code + 620 range",
+    finish(plt, figure, axes, out / "code_ratio.png", "X/(1-X) from the held voltages", f"code + {host.STEP_LSB:g} range",
            "Combined code against X/(1-X), seven temperatures")
 
     # NOISE ESTIMATE
