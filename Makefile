@@ -12,6 +12,7 @@ all: convert
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 views: cosim gates layout
 
