@@ -20,9 +20,9 @@ export SLOW_LIB_FILES = $(LOGIC_KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LOGIC_KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export DIE_AREA  = 0 0 90 90
-export CORE_AREA = 10 10 80 80
-export PLACE_DENSITY = 0.55
+export DIE_AREA  = 0 0 70 70
+export CORE_AREA = 4 4 66 66
+export PLACE_DENSITY = 0.70
 
 # KEPT CELLS
 export PRE_FLOORPLAN_TCL = $(LOGIC_LAYOUT)/keep_cells.tcl
