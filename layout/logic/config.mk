@@ -29,8 +29,8 @@ export PRE_FLOORPLAN_TCL = $(LOGIC_LAYOUT)/keep_cells.tcl
 export POST_PDN_TCL      = $(LOGIC_LAYOUT)/keep_cells.tcl
 
 # TIMING REPAIR
-# The stock repair after the clock tree sees the SDC as it was read before
-# the tree. The hook below reads it again with propagated clocks first.
+# The repair after the clock tree runs in the hook instead of the stock step,
+# on the SDC read again with the clocks propagated, as the final timing reads it.
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -10,8 +10,8 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
-# The registers take their clock from the pd gate in power_ctl. The clock
-# defined on the gate's output keeps the latency on the clk path alone.
+# Every register is clocked through the pd gate in power_ctl. A combinational
+# clock on the gate's output keeps OpenSTA from tracing latency through pd.
 create_generated_clock -name gclk -combinational -source [get_ports clk] \
   -master_clock clk [get_pins power.clock_gate/X]
 set_clock_uncertainty -setup 0.25 [get_clocks gclk]
@@ -34,7 +34,7 @@ set_load 0.05 $host_outputs
 
 # COMPARATOR
 # q follows the latch pulse, which rises on a clk rise, and is read at the
-# next fall. A slow decision at a small input may take a few hundred ns.
+# next fall. The budget gives a slow decision at a small input 250 ns.
 set_input_delay -clock clk -max 250.0 [get_ports q]
 set_input_delay -clock clk -min 5.0 [get_ports q]
 

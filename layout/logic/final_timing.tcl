@@ -8,6 +8,11 @@ read_spef $results/6_final.spef
 set ::clock_tree_built 1
 source $::env(LOGIC_SDC)
 
+# CONSTRAINT CHECK
+if {![check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks]} {
+  error "the constraints leave endpoints, clocks or loops unchecked"
+}
+
 # SUMMARY
 # The half-cycle paths end on the falling-edge registers of sar_ctrl.
 # OpenSTA crashes on find_timing_paths -to a list of instances, so the
@@ -26,7 +31,6 @@ puts "corner $::env(CORNER)"
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
 puts "fall_setup_slack_ns [format %.4f [tcl::mathfunc::min {*}$fall_slacks]]"
-check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks
 
 # PATHS
 report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 3
