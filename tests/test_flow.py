@@ -131,3 +131,16 @@ def test_bench_without_the_flow_fails(tmp_path):
     assert result.returncode != 0
     assert "FLOW_HOME" in result.stderr
     assert "setup_slack_ns" not in result.stdout
+
+
+# NETLIST
+def test_dont_touch_lines_are_dropped_and_nothing_else():
+    netlist = """  (* hdlname = "power clock_gate" *)
+  (* keep =  1  *)
+  (* dont_touch = "true" *)
+  sky130_fd_sc_hd__and2b_4 \\power.clock_gate  (
+    .A_N(pd),
+"""
+    cleaned = flow.DONT_TOUCH.sub("", netlist)
+    assert "dont_touch" not in cleaned
+    assert cleaned == netlist.replace('  (* dont_touch = "true" *)\n', "")

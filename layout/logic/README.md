@@ -2,16 +2,17 @@
 
 The SAR logic (`power_ctl` and `sar_ctrl` under `ammdiodethermal_logic`) is placed and routed by
 OpenROAD-flow-scripts on sky130hd, straight from the RTL. This folder holds the design
-configuration of the flow, its SDC, two hooks into the flow and the timing script of the
-routed design. The `flow` bench runs the whole flow in its own
-run folder, times the routed design at each corner alone and prints the three flow rows.
+configuration of the flow, its SDC, two hooks into the flow and the timing script of the routed
+design. The `flow` bench runs the whole flow in its own run folder, times the routed design at
+each corner alone and prints the three flow rows.
 
 ## Flow
 
 - Synthesis reads the SystemVerilog through the slang front end. The clock gate and the isolation
   cells that `power_ctl` instances by name keep the cell and drive that the RTL gives them.
 - The die is 70 um by 70 um. Its core, set at 62 um by 62 um and 3,689 um2 once snapped to the
-  rows and sites, is 77% filled after timing repair. The stock sky130hd grid (met1 rails, met4 and met5 stripes) powers it.
+  rows and sites, is 77% filled after timing repair. The stock sky130hd grid (met1 rails, met4
+  and met5 stripes) powers it.
 - The flow repairs timing at two Liberty corners, `slow` (ss, 1.60 V, -40 C) and `fast`
   (ff, 1.95 V, -40 C), with a hold margin of 0.1 ns. The kit has no Liberty at 1.62 V or 1.98 V,
   so these are the nearest ones to the ends of the supply range. At 1.60 V the ss cells are slower
