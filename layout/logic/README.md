@@ -64,7 +64,7 @@ From `signoff sim signoff/ammdiodethermal.toml flow` (`make flow`), with 2 cores
 |---|---|
 | standard cells, without taps and fill | 278 (41 registers, 41 repair and 8 clock buffers or inverters) |
 | die area | 4,900 um2 |
-| wall time, CPU time | 138 s, 180 s |
+| wall time, CPU time (two runs) | 122 to 138 s, 162 to 180 s |
 
 Every half-cycle path between registers leaves at least 494.8 ns at the slow corner. The worst
 arrives 5.5 ns after its falling edge, from the step counter to a rising-edge register.
