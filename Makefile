@@ -13,6 +13,7 @@ all: convert
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 views: cosim gates layout
 
