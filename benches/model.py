@@ -105,13 +105,15 @@ def share_ratios():
     return dac_model.Dac(tuple(levels), tuple(base), tuple(weights), tuple(step))
 
 
+CAP_CORNERS = {"typ": "typical", "low": "low", "high": "high"}  # signoff's cap parameter
+
+
 def mim_groups(cap_a_farads):
     """Relative sigma and share of each MIM group, from the netlist's unit counts."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cap = os.environ.get("SIGNOFF_CAP", "typical").lower()
-    if cap not in ("low", "high", "typical"):
-        raise ConversionError(f"unknown cap corner {cap!r}")
-    corner = cap
+    corner = CAP_CORNERS.get(os.environ.get("SIGNOFF_CAP", "").lower())
+    if corner is None:
+        raise ConversionError(f"unknown cap corner {os.environ.get('SIGNOFF_CAP')!r}")
     pair = netlist.mim_groups(text, "sense_pair")
     cdac = netlist.mim_groups(text, "cdac")
     groups = {}

@@ -289,3 +289,28 @@ def test_missing_or_garbled_bench_figure_fails():
         bench.figure(figures, "c_a_1")
     with pytest.raises(ConversionError):
         read_figures("held_base_0 = -1V?\n")
+
+
+# CAP CORNER OF THE BENCH
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_bench_reads_the_cap_corner(monkeypatch, tmp_path):
+    bench = load_bench()
+    netlist_file = tmp_path / "cells.spice"
+    netlist_file.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_file))
+    assert bench.CAP_CORNERS["typ"] == "typical"
+    for value in ("medium", "", "nokit"):
+        monkeypatch.setenv("SIGNOFF_CAP", value)
+        with pytest.raises(bench.ConversionError):
+            bench.mim_groups(14e-12)
+    monkeypatch.delenv("SIGNOFF_CAP")
+    with pytest.raises(bench.ConversionError):
+        bench.mim_groups(14e-12)
