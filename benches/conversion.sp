@@ -3,6 +3,7 @@ first conversion after power-up, co-simulated logic
 .include $ROOT/cells/logic_cosim.spice
 .model logic_cosim_model d_cosim simulation="$ROOT/build/cosim/logic_cosim.so"
 .param tpd=1u
+.option klu
 .include $ROOT/benches/drive.inc
 
 .control
@@ -60,5 +61,8 @@ echo "code1 = $&code1"
 echo "code0 = $&code0"
 echo "v_a = $&v_a"
 echo "v_b = $&v_b"
+
+* TIME POINTS AND ITERATIONS
+rusage totiter accept rejected
 .endc
 .end

@@ -649,6 +649,86 @@ time points and iterations (the same deck with ``rusage``) are the steadier meas
 0.37 C (1.03 LSB and 0.51 C before), and its slowest conversion took 27.2 s of CPU (``cpu_s``)
 while other runs shared the machine.
 
+Simulator settings and the CPU of a conversion
+----------------------------------------------
+
+One co-simulated conversion (``conversion.sp``, tt, 25 C) takes 15,456 accepted and 3,071
+rejected time points and 58,750 Newton iterations. ngspice's own accounting puts 72% of its
+analysis time in loading the devices and 16% in factoring the matrix. The circuit holds 171
+MOSFETs, and 76 of them are the 19 buf_1 of the co-simulated view. The 10 ns maximum step alone
+gives 6,100 points. The quiet run_b decay takes 120 points per microsecond, 20 of them at the
+clock edges, and the bits take about 290. The operating point costs 0.02 s, so a ``uic``
+start has nothing to save and was not run.
+
+The run goes on for 7.2 us after valid, 1,332 accepted points or 8.6% of the run. The
+``result_hold`` row reads the pins 3 us after valid and again at 60.9 us, so the run keeps its
+length.
+
+We ran the deck of that conversion on its own with one setting changed at a time. Note that the
+deck is forced from trtol=7 to trtol=1 by ngspice whenever XSPICE devices are present, and
+``set xtrtol`` overrides that. CPU is user time with one or two runs at once and other jobs on
+the machine, so only the counts compare closely.
+
+=========================  ========  ========  ==========  =======  ====  =============
+setting                    accepted  rejected  iterations  CPU      code  v_a, v_b (uV)
+=========================  ========  ========  ==========  =======  ====  =============
+as built (Sparse 1.3)      15456     3071      58750       21.1 s   451   0, 0
+KLU                        15463     3076      58901       21.7 s   451   0, 0
+gear                       18608     4379      70449       38.7 s   451   -26, -10
+xtrtol=3                   12858     2227      50714       21.5 s   452   -5, -10
+xtrtol=7                   11168     1589      43663       18.0 s   453   -12, -8
+chgtol=1e-13               11088     1407      41570       19.7 s   451   -4, -9
+chgtol=5e-14               12249     1837      47192       23.1 s   452   -4, -7
+chgtol=3e-14               13283     2279      51515       23.9 s   451   -2, -7
+chgtol=1e-15               21390     5244      79639       34.4 s   451   +2, +1
+abstol=1e-11               15447     3050      57317       26.9 s   451   +2, 0
+bypass=1                   15501     3130      59185       23.5 s   441   +7, +703
+interp                     15456     3071      58750       29.2 s   451   0, 0
+d_cosim delay=5n           15803     2982      59792       24.9 s   451   0, +3
+d_cosim delay=10n          16019     3103      61483       29.9 s   451   -1, 0
+inv_1 for buf_1            15257     2254      53552       no run   451   +113, 0
+reltol=1e-5 (reference)    25090     5802      96310       40.2 s   451   +5, -5
+=========================  ========  ========  ==========  =======  ====  =============
+
+What the attempts showed:
+
+- Every setting that loosens the time-step control (trtol, chgtol) cuts up to 29% of the
+  iterations but moves the code. chgtol=1e-13 kept the code at 25 C and moved v_a and v_b by
+  under 10 uV, yet ``sweep`` with it changed 14 of the 21 codes at the three corners by 1 to 4
+  LSB (125 C at ff_hot gave 735 against 739) and took ss_cold to a linearity of 3.15 LSB.
+  The loose step acts on the bit decisions far more than on the sampled voltages.
+- bypass=1 reuses device evaluations and left cap_b 0.7 mV off.
+- A longer d_cosim delay is meant to pass the logic's outputs on without cutting the analog
+  step, but the count of points did not fall.
+- inv_1 in place of buf_1, with the bridge inverted, drops 38 MOSFETs and 9% of the iterations,
+  but v_a rose by 113 uV, so the control edges the cores see are no longer the same. In that run
+  the bridge also inverted the host pins, so only the counts and the voltages compare.
+- ``interp`` only thins the output, and abstol=1e-11 saved 2% of the iterations.
+
+KLU gives the same time points and iterations and factors the matrix faster. In two runs of the
+50 C conversion at tt side by side it took 18.9 and 19.6 s against 21.0 and 22.5 s with Sparse
+1.3 (factor 2.6 s against 3.3 s). The conversion deck now uses KLU and prints its time points
+and iterations into each run's log. ``sweep`` with it gave the same codes and ranges at ss_cold
+and ff_hot, with v_a and v_b within 1 uV. At tt the 50 C point gave 599 against 598. Its bit 0
+decision sat at -0.51 uV across the comparator inputs at the latch with Sparse 1.3 and at
+-0.98 uV with KLU, against an LSB of about 62 uV there, so the two solvers differ only in which side of the
+threshold a sub-microvolt input falls. The row figure at tt goes from 0.74 to 0.80 LSB.
+
+``sweep`` with ``--samples 0`` and two conversions at once, per corner (sums over the seven
+conversions, and the slowest conversion's ``cpu_s``):
+
+=======  ==========================  ==========================  ===============  ===============
+corner   accepted, Sparse 1.3 / KLU  iterations, Sparse / KLU    cpu_s, Sparse    cpu_s, KLU
+=======  ==========================  ==========================  ===============  ===============
+tt       107855 / 107899             408254 / 408987             31.2 and 26.6 s  29.7 and 22.3 s
+ss_cold  105744 / 105730             399442 / 399201             24.7 s           20.5 s
+ff_hot   109475 / 109474             411816 / 412020             25.6 s           24.7 s
+=======  ==========================  ==========================  ===============  ===============
+
+The two tt figures are two runs of each. The saving is about a tenth of the CPU at best, less
+than the spread of CPU seconds on a shared machine, so the 30 s budget with eight runs at once
+can only be judged from CI.
+
 Crossings of the ranges
 -----------------------
 

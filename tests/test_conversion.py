@@ -168,3 +168,10 @@ def test_conversion_deck_sets_corner_files_temperature_and_supply(tmp_path, monk
     assert "$ROOT" not in deck.read_text()
     conversion.write_deck(deck, 125)
     assert not any(line.startswith(".param vdd") for line in deck.read_text().splitlines()[:5])
+
+
+def test_rusage_counts_are_no_figures():
+    text = printout() + "\nTotal iterations = 58901\n\nAccepted timepoints = 15463\n\nRejected timepoints = 3076"
+    figures = read_figures(text)
+    assert not any("timepoints" in name or "iterations" in name for name in figures)
+    assert conversion_result(figures, VDD)["code"] == 0b1001101011
