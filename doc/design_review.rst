@@ -59,7 +59,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        140 uV of gate kick.
      - serious
      - Eight half-cycles a bit. The latch fires alone on its edge.
-     - RTL self-check (``make logic-test``) checks the edge table; ``cycle`` at every corner
+     - ``logic`` bench (Verilator, against a model of the edge table) and the RTL self-check (``make logic-test``); ``cycle`` at every corner
    * - 8
      - Power-down with the clock running costs about 60 nA in clocked cells at tt and 1.4 uA in a
        thin-oxide header at ff_hot.
@@ -100,7 +100,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
        floating dac_top, 8 to 15 codes at 125 C.
      - serious
      - The DAC reset is released at h4, once cap_a has left VDD. Unselected plates reset with dac_top.
-     - RTL self-check; ``sweep`` at ff_hot
+     - ``logic`` bench and the RTL self-check; ``sweep`` at ff_hot
    * - 15
      - The midpoint of the series LSB touches only capacitors, so the operating point is singular.
      - minor
@@ -193,7 +193,7 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
      - 102 half-cycles with the preamp enabled at e20, the range latch at e21 and bit 9 from e22.
        The first code comes 52.75 us after pd falls, and only the DAC reset and the latch use both
        edges.
-     - RTL self-check of the edge table, on the RTL and the gate netlist; ``cycle`` checks valid
+     - ``logic`` bench on the RTL, and the RTL self-check of the edge table on the RTL and the gate netlist; ``cycle`` checks valid
        52.5 us after the first clock edge at every corner
    * - 26
      - Non-unit capacitance on dac_top moves the low window with the cap corner: 377 LSB at tt and
