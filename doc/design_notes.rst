@@ -729,6 +729,11 @@ The two tt figures are two runs of each. The saving is about a tenth of the CPU 
 than the spread of CPU seconds on a shared machine, so the 30 s budget with eight runs at once
 can only be judged from CI.
 
+In the clean-clone CI run of commit 9a79195 (KLU, new host constants), the slowest conversion
+of ``sweep`` took 27.2 s with eight runs at once, and a conversion alone took 17.8 to 25.5 s
+(``cycle``, ``cosim_cpu_s``), within the 30 s budget. An earlier CI run without KLU had reached
+31.5 s, so the margin is about the size of the run-to-run spread.
+
 Crossings of the ranges
 -----------------------
 

@@ -26,17 +26,19 @@ The two sensing cores are drawn (`layout/`) and every bench simulates their extr
 with the parallel MIM units merged per pair of nets. The comparator, DAC, share switch and header
 are simulated from their schematics, with junction areas and wire estimates. The conversion
 benches co-simulate the RTL, and the `cycle` bench runs the synthesised kit cells. Every figure
-below comes from the last CI run on a clean clone (`signoff run signoff/ammdiodethermal.toml`),
-which ran the circuits, benches and configurations of this commit (only this table changed after it), unless a star marks it as a
-`signoff sim` run during design.
+below comes from the CI run on a clean clone of commit 9a79195 (`signoff run
+signoff/ammdiodethermal.toml`), whose circuits, benches, model and configurations this commit
+carries unchanged (only documents, plots and the text of `signoff/pending` changed after it),
+unless a star marks it as a `signoff sim` run during design. The `model` rows come from the
+model, checked against seven conversions on transistors in the same bench.
 Rows with samples give the worst of five fixed-seed mismatch samples at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | state |
 |---|---|---|---|---|---|---|
-| conversion at typical | 2 LSB from the line | 0.74 LSB | | | `sweep` | met |
-| conversion at every corner | 2 LSB | 0.74 LSB | 0.54 LSB | 1.27 LSB | `sweep` | met |
-| inaccuracy after trim, 5 mismatch samples a corner | 2.0 C | 0.46 C | 0.62 C | 0.47 C | `sweep` | met |
-| LSB at -40 C | under 0.3 C | 0.287 C | 0.294 C | 0.279 C | `sweep` | met |
+| conversion at typical | 2 LSB from the line | 0.88 LSB | | | `sweep` | met |
+| conversion at every corner | 2 LSB | 0.88 LSB | 0.68 LSB | 1.53 LSB | `sweep` | met |
+| inaccuracy after trim, 5 mismatch samples a corner | 2.0 C | 0.43 C | 0.64 C | 0.45 C | `sweep` | met |
+| LSB at -40 C | under 0.3 C | 0.286 C | 0.294 C | 0.279 C | `sweep` | met |
 | supply sensitivity at 27 C | 0.5 C | 0.18 C | | | `supply` | met |
 | wake-up to first valid code | under 60 us | 52.75 us | 52.75 us | 52.75 us | `cycle` | met, sequence exact |
 | energy per conversion | 1.2 nJ | 0.72 nJ | 0.56 nJ | 1.17 nJ | `cycle` | met (row at tt) |
@@ -47,21 +49,21 @@ Rows with samples give the worst of five fixed-seed mismatch samples at each cor
 | droop of the held cap_b, preamp off, e19 to bit 0's h5 | 95 uV | | | 2.9 uV | `hold` | met |
 | code and range stable after valid | 0 changes | 0 | 0 | 0 | `sweep` | met |
 | share residual at the latch, 5 mismatch samples | 20 uV | 0.23 uV | 0.33 uV | 0.87 uV | `share` | met |
-| low window start in one 15 LSB band | 317.5 to 332.5 LSB | 331.2 | 317.1 | 351.0 | `share` | open |
+| low window start in one 15 LSB band | 317.5 to 332.5 LSB | 332.5 | 318.4 | 352.4 | `share` | open |
 | floating-plate leak over the share phase | 11 uV | | | 3.1 uV | `share` | met |
 | comparator resolution | 20 uV | 5.0 uV | 4.9 uV | 5.3 uV | `comparator` | met |
 | input pair V_SD above 4 kT/q at 0.35 V | 0 mV | 482 mV | 763 mV | 134 mV | `comparator` | met |
 | first-stage gain at 0.35 V | at least 3.5 | 5.30 | 3.94 | 6.08 | `comparator` | met |
 | enable step difference at the decision | 0.5 LSB | 0.31 LSB | 0.09 LSB | 0.22 LSB | `comparator` | met |
 | preamp energy per conversion | 0.20 nJ | 0.17 nJ | | | `comparator` | met |
-| model against transistors after the same trim | 0.3 C | 0.226 C* | | | `model` | met |
-| model, worst trimmed error over a 1 C sweep (stretch) | 1.0 C | 0.276 C* | | | `model` | met |
-| model, codes left at each end of the window after a 3 mV offset | at least 30 | 131.5* | | | `model` | met |
-| logic bench against its sequence model | 0 failures | 0* | | | `logic` | met |
-| unknown outputs after reset (Icarus) | 0 | 0* | | | `logic` | met |
-| setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 48.96 ns* | | | `flow` | met |
-| hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.163 ns* | | | `flow` | met |
-| violations after detailed routing | 0 | 0* | | | `flow` | met |
+| model against transistors after the same trim | 0.3 C | 0.226 C | | | `model` | met |
+| model, worst trimmed error over a 1 C sweep (stretch) | 1.0 C | 0.276 C | | | `model` | met |
+| model, codes left at each end of the window after a 3 mV offset | at least 30 | 131.5 | | | `model` | met |
+| logic bench against its sequence model | 0 failures | 0 | | | `logic` | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | | | `logic` | met |
+| setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 48.96 ns | | | `flow` | met |
+| hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.163 ns | | | `flow` | met |
+| violations after detailed routing | 0 | 0 | | | `flow` | met |
 
 The drawn pair passes its own configuration (`signoff run signoff/sense_pair.toml`, SIGNOFF PASS):
 zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match in netgen, and a
@@ -82,15 +84,15 @@ with its reason.
 
 | item | CPU | source |
 |---|---|---|
-| one co-simulated conversion, 61 us | 23.5 to 24.4 s alone, up to 31.5 s with eight runs at once | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
-| one gate-view cycle: wake, conversion, power-down | 11.9 to 14.0 min | `cycle` (cpu_s) in CI |
+| one co-simulated conversion, 61 us | 17.8 to 25.5 s alone, up to 27.2 s with eight runs at once (31.5 s in an earlier CI run; CPU seconds move by up to 30% on a shared machine) | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
+| one gate-view cycle: wake, conversion, power-down | 10.0 to 11.8 min | `cycle` (cpu_s) in CI |
 | `sweep` at one corner with its five samples (42 conversions) | about 20 min | `signoff sim` runs* |
 | `make layout`: GDS and Magic extraction of the pair | 3 s | design runs* |
 | `model` at tt: IV sweeps, capacitance and sharing runs, `.noise`, seven conversions | 3.5 to 3.9 min | `signoff sim` runs* |
-| `logic`: Verilator build and bench, Icarus reset test | 12 s | `signoff sim` run* |
-| `flow`: the SAR logic through OpenROAD, 278 cells on a 70 um die | 2.7 to 3.0 min | `signoff sim` runs* |
+| `logic`: Verilator build and bench, Icarus reset test | 9.6 s | CI |
+| `flow`: the SAR logic through OpenROAD, 278 cells on a 70 um die | 2.5 min | CI |
 | DRC, LVS and extraction of the pair | 6 s, 2 s and 2 s wall | CI's `signoff run signoff/sense_pair.toml` |
-| whole CI (`.ci/run`) on 8 cores | 88 CPU-minutes, 18 minutes wall (1095 s) | last clean-clone run |
+| whole CI (`.ci/run`) on 8 cores | 92 CPU-minutes, 21 minutes wall (1242 s) | last clean-clone run |
 
 ## Build and test
 
