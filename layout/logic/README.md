@@ -19,8 +19,8 @@ each corner alone and prints the three flow rows.
   at -40 C than at 100 C, and at 1.95 V the ff registers are faster at -40 C.
 - The stock repair after the clock tree is skipped, and `post_cts.tcl` repairs instead, on the SDC
   read again with the clocks propagated.
-- `final_timing.tcl` times the routed netlist with its SPEF in OpenSTA, one corner a session,
-  because a session with both corners mixes their latencies on the gated clock.
+- `final_timing.tcl` times the routed netlist with its SPEF in OpenSTA, one corner at a time,
+  because timing both corners in one OpenSTA run mixes their latencies on the gated clock.
 
 ## Constraints
 
