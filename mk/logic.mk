@@ -7,7 +7,6 @@ LOGIC_KIT_MODELS = $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130
 LOGIC_RTL        = rtl/sar_ctrl.sv rtl/power_ctl.sv rtl/ammdiodethermal_logic.sv
 LOGIC_CELL_STUBS = rtl/kit_cell_models.sv
 LOGIC_TB         = tests/logic_tb.sv
-LOGIC_RESET_TB   = tests/logic_reset_tb.sv
 LOGIC_IVERILOG   = iverilog -g2012 -Wall -Wno-timescale
 
 .PHONY: cosim gates logic-test logic-test-gates logic-bench logic-reset-gates
@@ -56,26 +55,22 @@ logic-test: build/logic/logic_tb.vvp
 	vvp -n $< | tee build/logic/logic_tb.log
 	@grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/logic/logic_tb.log
 
-build/logic/logic_gates_tb.vvp: $(LOGIC_TB) build/gates/ammdiodethermal_logic.json
+# A testbench of tests/ on the synthesised netlist, whose nets keep the RTL's names.
+build/logic/%_gates.vvp: tests/%.sv build/gates/ammdiodethermal_logic.json
 	mkdir -p build/logic
 	$(LOGIC_IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $(LOGIC_KIT_MODELS) \
-	  build/gates/ammdiodethermal_logic.v $(LOGIC_TB)
+	  build/gates/ammdiodethermal_logic.v $<
 
-logic-test-gates: build/logic/logic_gates_tb.vvp
-	vvp -n $< | tee build/logic/logic_gates_tb.log
-	@grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/logic/logic_gates_tb.log
+logic-test-gates: build/logic/logic_tb_gates.vvp
+	vvp -n $< | tee build/logic/logic_tb_gates.log
+	@grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/logic/logic_tb_gates.log
 
 # LOGIC BENCH AND RESET TEST
 # The sign-off bench, built and run in build/logic/bench.
 logic-bench:
 	python3 benches/logic.py
 
-# The same reset test on the synthesised netlist, whose nets keep the RTL's names.
-build/logic/logic_reset_gates.vvp: $(LOGIC_RESET_TB) build/gates/ammdiodethermal_logic.json
-	mkdir -p build/logic
-	$(LOGIC_IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $(LOGIC_KIT_MODELS) \
-	  build/gates/ammdiodethermal_logic.v $(LOGIC_RESET_TB)
-
-logic-reset-gates: build/logic/logic_reset_gates.vvp
-	vvp -n $< | tee build/logic/logic_reset_gates.log
-	@grep -Eq '^reset_unknown = 0$$' build/logic/logic_reset_gates.log
+# The same reset test on the synthesised netlist
+logic-reset-gates: build/logic/logic_reset_tb_gates.vvp
+	vvp -n $< | tee build/logic/logic_reset_tb_gates.log
+	@grep -Eq '^reset_unknown = 0$$' build/logic/logic_reset_tb_gates.log
