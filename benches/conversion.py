@@ -12,11 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import host  # noqa: E402
+from model import host, printout  # noqa: E402
 
 FAIL_LSB = 1024.0
 FAIL_C = 999.0
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 BITS = [f"code{i}" for i in range(10)]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -32,17 +31,10 @@ class ConversionError(RuntimeError):
 
 def read_figures(text):
     """Every 'name = number' line. A line of that form whose value is no number is an error."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ConversionError(f"unparsed figure line: {line.strip()!r}") from None
-    return figures
+    try:
+        return printout.read_figures(text)
+    except printout.PrintoutError as error:
+        raise ConversionError(str(error)) from None
 
 
 def decode(figures, vdd, suffix=""):

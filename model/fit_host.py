@@ -5,28 +5,18 @@ import re
 import sys
 from pathlib import Path
 
+from model.printout import PrintoutError, read_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 HOST = ROOT / "model" / "host.py"
 SHARE_DECK = ROOT / "benches" / "share.sp"
 BEGIN = "# GENERATED CONSTANTS"
 END = "# END OF GENERATED CONSTANTS"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NAMES = ("step_lsb", "offset_lsb", "lsb_per_ca", "alpha")
 
 
-class PrintoutError(ValueError):
-    pass
-
-
 def read_printout(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PrintoutError(f"unparsed figure line: {line.strip()!r}") from None
+    figures = read_figures(text)
     missing = [name for name in NAMES if name not in figures]
     if missing:
         raise PrintoutError(f"the model printed no {', '.join(missing)}")

@@ -20,10 +20,13 @@ def ratio_from_code(full):
     return (full + OFFSET_LSB) * LSB_PER_CA
 
 
-def mu_from_code(full, alpha=ALPHA):
-    ratio = ratio_from_code(full)
+def mu_from_ratio(ratio, alpha=ALPHA):
     x = ratio / (1.0 + ratio)
     return alpha * x / (alpha * x + 1.0)
+
+
+def mu_from_code(full, alpha=ALPHA):
+    return mu_from_ratio(ratio_from_code(full), alpha)
 
 
 def two_point_trim(full_codes, temps_c, points=TRIM_POINTS_C, alpha=ALPHA):

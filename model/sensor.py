@@ -64,15 +64,10 @@ def sweep(sensor, temps_c, offset_v=0.0):
 
 # READING AFTER THE TRIM
 
-def mu_from_ratio(ratio, alpha):
-    x = np.asarray(ratio) / (1.0 + np.asarray(ratio))
-    return alpha * x / (alpha * x + 1.0)
-
-
 def trimmed_errors_from_ratio(temps_c, ratios, alpha, points=host.TRIM_POINTS_C):
     """Reading minus temperature when the host sees X/(1-X) itself, without quantisation."""
     temps_c = np.asarray(temps_c, dtype=float)
-    mu = mu_from_ratio(ratios, alpha)
+    mu = host.mu_from_ratio(np.asarray(ratios, dtype=float), alpha)
     trim = [int(np.flatnonzero(temps_c == p)[0]) for p in points]
     gain = (points[1] - points[0]) / (mu[trim[1]] - mu[trim[0]])
     offset = points[0] - gain * mu[trim[0]]
