@@ -731,8 +731,9 @@ can only be judged from CI.
 
 In the clean-clone CI run of commit 9a79195 (KLU, new host constants), the slowest conversion
 of ``sweep`` took 27.2 s with eight runs at once, and a conversion alone took 17.8 to 25.5 s
-(``cycle``, ``cosim_cpu_s``), within the 30 s budget. An earlier CI run without KLU had reached
-31.5 s, so the margin is about the size of the run-to-run spread.
+(``cycle``, ``cosim_cpu_s``), within the 30 s budget. The next CI run, of commit f99c568 with the
+same deck, gave 31.9 s with eight at once and 18.8 to 28.4 s alone. The budget is therefore not
+met with eight runs at once, and the spread between runs is as large as the KLU saving.
 
 Crossings of the ranges
 -----------------------
@@ -806,3 +807,17 @@ unknown state.
 power_ctl now takes pd through always_comb, which runs once at time zero after every process
 has started, and the clock gate and the synchroniser both use that copy. Yosys gives the same
 netlist as before, and the reset test reads no unknown output bit.
+
+Order of the extracted wiring capacitors
+----------------------------------------
+
+Two clean-clone CI runs of the same circuits gave the 50 C point of ``sweep`` at tt as 598 and
+599, so the tt linearity read 0.88 and 1.02 LSB. V_B differed by 0.4 uV between them. Magic
+writes the pair's wiring capacitors in an order, and with node pairs, that change from one
+extraction to the next, and that order moves the simulator's round-off. The bit 0 decision of
+that point sits within a microvolt of its threshold (see "Simulator settings and the CPU of a
+conversion"), so the round-off was enough to flip it.
+
+``layout/merge_units.py`` now writes the wiring capacitors with their two nets in order, sorted
+and renumbered. Three extractions of the pair, the two CI runs' and one made here, give the same
+merged netlist byte for byte.

@@ -107,7 +107,7 @@ def merge(text, name, ports):
     if clashes:
         raise NetlistError(f"net names clash once cleaned: {' '.join(sorted(clashes))}")
 
-    groups, order, lines = Counter(), [], []
+    groups, order, lines, wires = Counter(), [], [], []
     for number, words in body:
         if words[0][0].upper() == "X":
             nodes, model, parameters = split_instance(number, words)
@@ -122,8 +122,15 @@ def merge(text, name, ports):
             nodes = [renamed[node] for node in nodes]
             values = " ".join(f"{key}={value}" for key, value in parameters.items())
             lines.append(f"{words[0]} {' '.join(nodes)} {model} {values}".rstrip())
+        elif words[0][0].upper() == "C":
+            wires.append((*sorted((renamed[words[1]], renamed[words[2]])), words[3]))
         else:
             lines.append(f"{words[0]} {renamed[words[1]]} {renamed[words[2]]} {words[3]}")
+
+    # Magic writes its wiring capacitors in an order that changes from run to run, and the order
+    # moves the simulator's round-off by a few tenths of a microvolt, enough to flip a comparison
+    # that sits on its threshold. They are written sorted by their nets and renumbered.
+    lines += [f"C{k} {a} {b} {value}" for k, (a, b, value) in enumerate(sorted(wires))]
 
     merged = []
     for k, group in enumerate(order):

@@ -78,3 +78,18 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
                            "-o", str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_wiring_capacitors_keep_one_order():
+    text = CASE.read_text()
+    lines = text.splitlines()
+    wires = [k for k, line in enumerate(lines) if line.startswith("C")]
+    assert len(wires) >= 2
+    swapped = list(lines)
+    swapped[wires[0]], swapped[wires[-1]] = lines[wires[-1]], lines[wires[0]]
+    first, _ = merge(text, "pair", PORTS)
+    second, _ = merge("\n".join(swapped) + "\n", "pair", PORTS)
+    assert first == second
+    cards = [card for card in cards_of(first) if card[0].startswith("C")]
+    assert [card[1:3] for card in cards] == sorted(card[1:3] for card in cards)
+    assert len(cards) == len(wires)

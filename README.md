@@ -84,7 +84,7 @@ with its reason.
 
 | item | CPU | source |
 |---|---|---|
-| one co-simulated conversion, 61 us | 17.8 to 25.5 s alone, up to 27.2 s with eight runs at once (31.5 s in an earlier CI run; CPU seconds move by up to 30% on a shared machine) | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
+| one co-simulated conversion, 61 us | 17.8 to 28.4 s alone, 27.2 to 31.9 s at most with eight runs at once, over the plan's 30 s (listed in `signoff/pending`); CPU seconds move by up to 30% from run to run | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
 | one gate-view cycle: wake, conversion, power-down | 10.0 to 11.8 min | `cycle` (cpu_s) in CI |
 | `sweep` at one corner with its five samples (42 conversions) | about 20 min | `signoff sim` runs* |
 | `make layout`: GDS and Magic extraction of the pair | 3 s | design runs* |
