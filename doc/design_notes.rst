@@ -732,8 +732,9 @@ can only be judged from CI.
 In the clean-clone CI run of commit 9a79195 (KLU, new host constants), the slowest conversion
 of ``sweep`` took 27.2 s with eight runs at once, and a conversion alone took 17.8 to 25.5 s
 (``cycle``, ``cosim_cpu_s``), within the 30 s budget. The next CI run, of commit f99c568 with the
-same deck, gave 31.9 s with eight at once and 18.8 to 28.4 s alone. The budget is therefore not
-met with eight runs at once, and the spread between runs is as large as the KLU saving.
+same deck, gave 31.9 s with eight at once and 18.8 to 28.4 s alone, and the run of 2a6b241 gave
+31.8 s and 26.7 to 30.3 s. The budget is therefore not met, and the spread between runs is as
+large as the KLU saving.
 
 Crossings of the ranges
 -----------------------

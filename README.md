@@ -26,7 +26,7 @@ The two sensing cores are drawn (`layout/`) and every bench simulates their extr
 with the parallel MIM units merged per pair of nets. The comparator, DAC, share switch and header
 are simulated from their schematics, with junction areas and wire estimates. The conversion
 benches co-simulate the RTL, and the `cycle` bench runs the synthesised kit cells. Every figure
-below comes from the CI run on a clean clone of commit 9a79195 (`signoff run
+below comes from the CI run on a clean clone of commit 2a6b241 (`signoff run
 signoff/ammdiodethermal.toml`), whose circuits, benches, model and configurations this commit
 carries unchanged (only documents, plots and the text of `signoff/pending` changed after it),
 unless a star marks it as a `signoff sim` run during design. The `model` rows come from the
@@ -35,8 +35,8 @@ Rows with samples give the worst of five fixed-seed mismatch samples at each cor
 
 | row | limit | tt | ss_cold | ff_hot | bench | state |
 |---|---|---|---|---|---|---|
-| conversion at typical | 2 LSB from the line | 0.88 LSB | | | `sweep` | met |
-| conversion at every corner | 2 LSB | 0.88 LSB | 0.68 LSB | 1.53 LSB | `sweep` | met |
+| conversion at typical | 2 LSB from the line | 1.02 LSB | | | `sweep` | met |
+| conversion at every corner | 2 LSB | 1.02 LSB | 0.68 LSB | 1.51 LSB | `sweep` | met |
 | inaccuracy after trim, 5 mismatch samples a corner | 2.0 C | 0.43 C | 0.64 C | 0.45 C | `sweep` | met |
 | LSB at -40 C | under 0.3 C | 0.286 C | 0.294 C | 0.279 C | `sweep` | met |
 | supply sensitivity at 27 C | 0.5 C | 0.18 C | | | `supply` | met |
@@ -45,7 +45,7 @@ Rows with samples give the worst of five fixed-seed mismatch samples at each cor
 | power-down current | 1 uA | 0.37 nA | 0.25 nA | 16 nA | `cycle` | met (row at ff_hot) |
 | power-down current at 27 C (stretch) | 50 nA | 0.37 nA | | | `cycle` | met |
 | gate-view code against the co-simulated code | 2 LSB | 1 LSB | 0 LSB | 2 LSB | `cycle` | met |
-| temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.164 C | 0.188 C | 0.120 C | `noise` | met |
+| temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.165 C | 0.188 C | 0.120 C | `noise` | met |
 | droop of the held cap_b, preamp off, e19 to bit 0's h5 | 95 uV | | | 2.9 uV | `hold` | met |
 | code and range stable after valid | 0 changes | 0 | 0 | 0 | `sweep` | met |
 | share residual at the latch, 5 mismatch samples | 20 uV | 0.23 uV | 0.33 uV | 0.87 uV | `share` | met |
@@ -84,15 +84,15 @@ with its reason.
 
 | item | CPU | source |
 |---|---|---|
-| one co-simulated conversion, 61 us | 17.8 to 28.4 s alone, 27.2 to 31.9 s at most with eight runs at once, over the plan's 30 s (listed in `signoff/pending`); CPU seconds move by up to 30% from run to run | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
-| one gate-view cycle: wake, conversion, power-down | 10.0 to 11.8 min | `cycle` (cpu_s) in CI |
+| one co-simulated conversion, 61 us | 17.8 to 30.3 s alone, 27.2 to 31.9 s at most with eight runs at once, over the plan's 30 s (listed in `signoff/pending`); CPU seconds move by up to 30% from run to run | `cycle` (cosim_cpu_s) and `sweep` (cpu_s) in CI |
+| one gate-view cycle: wake, conversion, power-down | 11.5 to 13.5 min | `cycle` (cpu_s) in CI |
 | `sweep` at one corner with its five samples (42 conversions) | about 20 min | `signoff sim` runs* |
 | `make layout`: GDS and Magic extraction of the pair | 3 s | design runs* |
 | `model` at tt: IV sweeps, capacitance and sharing runs, `.noise`, seven conversions | 3.5 to 3.9 min | `signoff sim` runs* |
-| `logic`: Verilator build and bench, Icarus reset test | 9.6 s | CI |
-| `flow`: the SAR logic through OpenROAD, 278 cells on a 70 um die | 2.5 min | CI |
+| `logic`: Verilator build and bench, Icarus reset test | 11.6 s | CI |
+| `flow`: the SAR logic through OpenROAD, 278 cells on a 70 um die | 3.0 min | CI |
 | DRC, LVS and extraction of the pair | 6 s, 2 s and 2 s wall | CI's `signoff run signoff/sense_pair.toml` |
-| whole CI (`.ci/run`) on 8 cores | 92 CPU-minutes, 21 minutes wall (1242 s) | last clean-clone run |
+| whole CI (`.ci/run`) on 8 cores | 106 CPU-minutes, 24 minutes wall (1430 s) | last clean-clone run |
 
 ## Build and test
 
