@@ -242,3 +242,9 @@ its fix in the design, and the run or test that now covers it. Runs name the ben
      - ``cycle`` raises pd 0.25 us after the first valid code at every corner and fails every
        figure if the sequence slipped.
      - ``cycle`` at ff_hot (row ``powerdown_current``)
+   * - 32
+     - With pd low while VDD ramps, the logic is never reset and the first code flagged valid can be
+       wrong.
+     - minor
+     - Stated in the pins and operating conditions: pd high while VDD ramps.
+     - No bench powers up with pd low.

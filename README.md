@@ -25,7 +25,9 @@ The datasheet (`doc/datasheet.rst`) gives the pins, the timing, the host formula
 The two sensing cores are drawn (`layout/`) and every bench simulates their extracted netlist,
 with the parallel MIM units merged per pair of nets. The comparator, DAC, share switch and header
 are simulated from their schematics, with junction areas and wire estimates. The conversion
-benches co-simulate the RTL, and the `cycle` bench runs the synthesised kit cells. Every figure
+benches co-simulate the RTL, and the `cycle` bench runs the synthesised kit cells. Every block
+carries its junctions and wiring, extracted or estimated, except the SAR logic, whose kit cells
+are simulated from their netlists without parasitics or wiring. Every figure
 below comes from the CI run on a clean clone of commit 2a6b241 (`signoff run
 signoff/ammdiodethermal.toml`), whose circuits, benches, model and configurations this commit
 carries unchanged (only documents, plots and the text of `signoff/pending` changed after it),
@@ -45,7 +47,7 @@ Rows with samples give the worst of five fixed-seed mismatch samples at each cor
 | power-down current | 1 uA | 0.37 nA | 0.25 nA | 16 nA | `cycle` | met (row at ff_hot) |
 | power-down current at 27 C (stretch) | 50 nA | 0.37 nA | | | `cycle` | met |
 | gate-view code against the co-simulated code | 2 LSB | 1 LSB | 0 LSB | 2 LSB | `cycle` | met |
-| temperature-referred noise (estimate from .noise) | 0.2 C rms | 0.165 C | 0.188 C | 0.120 C | `noise` | met |
+| temperature-referred noise (estimate from .noise). The noise is estimated at each corner's own temperature. It grows toward -40 C, and at -40 C with typical and with fast transistors the estimate exceeds 0.2 C rms. | 0.2 C rms | 0.165 C | 0.188 C | 0.120 C | `noise` | met |
 | droop of the held cap_b, preamp off, e19 to bit 0's h5 | 95 uV | | | 2.9 uV | `hold` | met |
 | code and range stable after valid | 0 changes | 0 | 0 | 0 | `sweep` | met |
 | share residual at the latch, 5 mismatch samples | 20 uV | 0.23 uV | 0.33 uV | 0.87 uV | `share` | met |
@@ -128,7 +130,7 @@ and gdstk from PyPI for the layout script. It also needs
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | clk | in | 1 MHz conversion clock, both edges used |
-| pd | in | 1 powers the macro down, with the clock gated and the outputs held low |
+| pd | in | 1 powers the macro down, with the clock gated and the outputs held low. pd must be high while VDD ramps and until VDD is within 1.62 to 1.98 V, because the macro has no power-on reset. With pd low at power-up the logic is not reset, and the first code flagged valid can be wrong. |
 | code[9:0] | out | result of the last conversion |
 | range | out | 1 when the result is in the high window of C_off |
 | valid | out | rises with the first result after pd falls and stays high |
