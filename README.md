@@ -94,7 +94,7 @@ with its reason.
 | `logic`: Verilator build and bench, Icarus reset test | 11.6 s | CI |
 | `flow`: the SAR logic through OpenROAD, 278 cells on a 70 um die | 3.0 min | CI |
 | DRC, LVS and extraction of the pair | 6 s, 2 s and 2 s wall | CI's `signoff run signoff/sense_pair.toml` |
-| whole CI (`.ci/run`) on 8 cores | 106 CPU-minutes and 1430 s wall for 2a6b241, 185.7 CPU-minutes and 2348 s wall for 480dc02 with the same circuits and benches, over the 150 of the budget (listed in `signoff/pending`) | clean-clone runs |
+| whole CI (`.ci/run`) on 8 cores | 106 CPU-minutes and 1430 s wall for 2a6b241, then 185.7 and 168.5 CPU-minutes (2348 and 2134 s wall) for 480dc02 and de0ec06 with the same circuits and benches, over the 150 of the budget (listed in `signoff/pending`) | clean-clone runs |
 
 ## Build and test
 
